@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work began, and a second set of cases was raised against
+the plan later. Each finding is kept here with the failing case, its severity, the fix and the test or run
+that covers it. A run is named by its bench and figure, as printed by ``signoff run signoff/ikat.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read grounds the high node through the access device into a bitline at 0 V. If the access device is
+       the stronger one, at sf_0C_1v62 the high node falls past vdd minus a PMOS threshold and the read
+       scrambles the cell.
+     - breaks pattern, bitline_differential
+     - The driver is the stronger device in a read. The access device is a long nfet_01v8_lvt, and a write
+       works by lifting the low node to vdd minus an NMOS threshold, which turns the opposite driver down.
+     - ``cell_read`` (lowest high node, every corner) and ``cell_write`` (flip time at fs_85C_1v98 and
+       sf_0C_1v62); the macro pattern with a reread of every word before it is rewritten (macro.errors)
+   * - R2
+     - The kit's sf section makes the NMOS fast and the PMOS slow, fs the reverse. Hold judged at sf was the
+       easiest case.
+     - hold and read rows judged off their worst case
+     - Corners locked as fs_85C_1v98 (hold, write) and sf_0C_1v62 (read stability, slow latch).
+     - the locked corners, run by every bench
+   * - R3
+     - With a standard-threshold access device and short drivers, the off PMOS outleaks the off access
+       device and the stored-low node charges past 0.3 V within microseconds.
+     - breaks hold
+     - nfet_01v8_lvt access devices and long-channel drivers. The extra access leakage into the reference
+       bitline is part of the sensing budget.
+     - ``cell_hold`` on the bare cell at every corner; ``hold`` (hold.low_v) on the column at 85 C
+   * - R4
+     - With dec_en a delayed clock, the wordline fell after the precharge returned, so every bitline was
+       clamped while its row was on and the data-line precharge fought the write driver.
+     - breaks pattern, adds crowbar current
+     - Self-timed wordline pulse in ikat_timing. The wordline falls first, then sel and wd_en, then the
+       precharge returns.
+     - macro.wl_sel_gap_ns, macro.sel_pre_gap_ns and macro.wl_pre_gap_ns at every corner, printed beside the
+       rows; ``timing`` bench. The negative gaps of the CI run of commit 64801ab (down to -0.51 ns in writes)
+       came from the bench's loose tolerance (doc/notes.md, 'Self-timed falling edges scatter'); at reltol =
+       2e-3 the smallest wl_pre_gap_ns is 0.67 to 1.67 ns at tt_25C_1v80, ff_85C_1v98, fs_85C_1v98 and
+       sf_0C_1v62 (signoff run in a clean clone of commit 75621eb). Not yet measured at ss_0C_1v62; listed in
+       signoff/pending as wordline_precharge_gap.
+   * - R5
+     - A pattern that reads each row once, expects the same word in consecutive reads and leaves most cells
+       unwritten passes a destructive read, a missed read and an accepted pre-calibration write.
+     - pattern and read_access can pass on a broken macro
+     - The pattern has the properties listed in the datasheet, and ``ikat.pattern.check_properties`` refuses
+       a pattern that loses one of them.
+     - pytest: tests/test_macro_check.py plants a missed read, a stale do, a destructive read, an accepted
+       pre-calibration write and an accepted pre-calibration read in synthetic records, and each counts as
+       an error
+   * - R6
+     - The model summed two delays measured from the same clock edge and added a slope as a time.
+     - breaks model_agreement
+     - Access = t(clk to sae) + t_latch(dV) + t_out, with dV = slope x (t_sae - t_wl) less the residual
+       offset and t_latch = tau x ln(swing / dV).
+     - not built yet; listed in signoff/pending (model)
+   * - R7
+     - A plain binary search leaves a one-sided residual of up to a whole trim step.
+     - breaks sense_offset on unlucky samples
+     - A half unit on the fixed output, switched in by cal alone, centres the residual within half a step.
+     - offset.offset_mv and offset.untrimmed_mv with offset.step_mv at every corner and sample
+   * - R8
+     - The larger input pair adds gate load to each data line, so the sensed node is about 45 fF.
+     - breaks bitline_differential
+     - The sae delay is set for 100 mV on 45 fF, and the column netlists carry the amplifier's input and the
+       data-line wire.
+     - macro.bitline_mv at every corner
+   * - R9
+     - The controller sampled the latch on the same edge that resets it, so after synthesis every decision
+       read 0.
+     - breaks sense_offset on silicon while CI passes
+     - The controller samples the held output latch at the falling edge of clk, and that latch changes only
+       at sae.
+     - offset.sample_margin_ns at every corner; the flow's hold slack when the flow is built
+   * - R10
+     - A 7 MHz wave against a 50 MHz clock puts its edges on seven clock phases only, so a fixed phase can
+       miss sae and the calibration sample at every corner.
+     - ripple rows can pass without their stress
+     - The macro bench sets the wave's delay from the sae delay of each corner (timing bench), so an edge
+       lands on sae and, where the spacing allows, on the calibration sample. The edges that reached sae, a
+       write's flip and a calibration sample are counted in the run itself and printed.
+     - macro.ripple_sae_hits, macro.ripple_write_hits, macro.ripple_sample_hits; offset.ripple_hits
+   * - R11
+     - With clk stopped high, the wordline stayed on and the bitlines rose, so other rows lost data through
+       their access leakage.
+     - silent data loss
+     - Self-timed pulse (R4): the precharge returns within the high half of clk.
+     - macro.pre_return_ns at every corner (must stay under 10 ns)
+   * - R12
+     - The slow column of the timing budget scaled typical delays by 2.0, while the kit's gates slow by 2.2 to
+       2.5 times at ss_0C_1v62.
+     - erodes read_access margin
+     - Input latches transparent while clk is low take the register and predecode delay out of the access
+       path.
+     - macro.access_ns at every corner
+   * - R13
+     - The CPU estimate assumed too few time points per cycle.
+     - CI time
+     - Budgets raised, and the CPU time of each bench recorded.
+     - cpu_s printed by the macro bench; README, bench times
+   * - S1
+     - Inputs may change 0.3 ns after the rising edge. If the input latches close after dec_en fires, a late
+       address reaches the dynamic AND gates during evaluation and a second wordline rises. A bench that holds
+       its inputs for the whole cycle cannot show this.
+     - breaks pattern with a second row written
+     - The macro bench drives a, di and we valid only from 1 ns before each rising edge to 0.3 ns after it,
+       and their complements at all other times, at every corner. The input latches close from the clock
+       through fewer stages than dec_en.
+     - macro.errors at every corner; pytest test_inputs_are_valid_only_in_their_window

@@ -1,0 +1,129 @@
+"""Macro bench at one corner: places the supply edges, runs benches/macro.sp in ngspice and judges the record."""
+
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+from . import macro_check, raw
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "macro.sp"
+EXPECTED = ROOT / "benches" / "macro_expected.json"
+RIPPLE_PERIOD_NS = 1e3 / 7.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def compose(header, netlist, params):
+    """Run deck: the corner header and the cells from signoff, then benches/macro.sp with its includes inlined."""
+    text = DECK.read_text()
+    title, _, body = text.partition("\n")
+    body = inline(body)
+    overrides = " ".join(f"{name}={value}" for name, value in params.items())
+    body = re.sub(r"^\.end\s*$", f".param {overrides}\n.end", body, flags=re.M) if overrides else body
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def inline(text):
+    """Replace each `.include $ROOT/...` by the file's text, with $ROOT resolved inside it too."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if match:
+            lines.append(inline((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset skywaterpdk\n"
+
+
+def run_ngspice(deck_text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "macro_run.sp"
+    deck.write_text(deck_text)
+    # ngspice reads this start-up file, and no other, through SPICE_USERINIT_DIR: one thread,
+    # and the kit's parameter check and library checks skipped, which halves the set-up time
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error[: ]", text, re.M) or not (folder / "macro.raw").exists():
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {folder}:\n{tail}")
+    return cpu
+
+
+def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
+    """Square-wave delay that puts an edge on sae and, where the edge spacing allows, on the calibration sample.
+
+    The 7 MHz edges fall on seven clock phases 20/7 ns apart. With 1 ns edges an edge reaches both events only
+    when their distance modulo that spacing is within 1 ns; otherwise sae is served alone.
+    """
+    spacing = period_ns / 7.0
+    distance = (sample_ns - sae_delay_ns) % spacing
+    if distance <= 1.0:
+        offset = distance / 2
+    elif distance >= spacing - 1.0:
+        offset = (distance - spacing) / 2
+    else:
+        offset = 0.0
+    centre = sae_delay_ns + offset
+    return centre - 0.5 + 10.0
+
+
+# sae delay after the clock edge (ns) by corner, from the timing bench (benches/timing.sp, schematic); the
+# macro bench reports how many sense enables, write flips and calibration samples the edges reached
+SAE_DELAY_NS = {
+    "tt_25C_1v80": 0.856,
+    "ss_0C_1v62": 1.195,
+    "ff_85C_1v98": 0.685,
+    "fs_85C_1v98": 0.795,
+    "sf_0C_1v62": 1.042,
+}
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"macro_bench: signoff environment incomplete ({error})", file=sys.stderr)
+        return 2
+    ripple_mv = float(os.environ.get("SIGNOFF_RIPPLE_MV", "0") or 0)
+    record = json.loads(EXPECTED.read_text())
+    params = {"ripple_mv": f"{ripple_mv:g}"}
+    cpu = 0.0
+    try:
+        if ripple_mv:
+            corner = os.environ.get("SIGNOFF_CORNER", "")
+            if corner not in SAE_DELAY_NS:
+                raise BenchError(f"no sae delay known for corner {corner!r}")
+            delay = ripple_delay_ns(SAE_DELAY_NS[corner])
+            params["ripple_delay"] = f"{delay:.4f}n"
+            print(f"ripple_delay_ns = {delay:.4f}")
+        cpu += run_ngspice(compose(header, netlist, params), folder)
+        figures, errors = macro_check.judge(raw.read(folder / "macro.raw"), record, vdd)
+    except (BenchError, OSError, ValueError, macro_check.CheckError, raw.RawError) as error:
+        print(f"macro_bench: {error}", file=sys.stderr)
+        return 1
+    macro_check.report(figures, errors)
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

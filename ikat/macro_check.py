@@ -1,0 +1,262 @@
+"""Judge a macro bench run: pattern errors, access time, bitline differential, supply current and timing gaps."""
+
+import argparse
+import json
+import os
+import sys
+
+import numpy as np
+
+from . import raw
+from .measure import average, crossings, first_crossing, last_crossing, value_at
+
+BITS = 4
+ROWS = 16
+MUXES = 4
+HIT_WINDOW = 0.5e-9
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def _need(vectors, name):
+    if name not in vectors:
+        raise CheckError(f"vector {name} is missing from the record")
+    return vectors[name]
+
+
+def pattern_errors(vectors, record, vdd):
+    """Count reads that return the wrong word or leave do unmoved, and pre-calibration accesses that took."""
+    time = _need(vectors, "time")
+    do = [_need(vectors, f"do{b}") for b in range(BITS)]
+    cal_done = _need(vectors, "cal_done")
+    period = record["period_ns"] * 1e-9
+    half = vdd / 2
+    errors = []
+
+    done_at = first_crossing(time, cal_done, half, +1, time[0])
+    if done_at is None:
+        errors.append("cal_done never rises")
+    elif first_crossing(time, cal_done, half, -1, done_at) is not None:
+        errors.append("cal_done falls again")
+
+    for cycle in record["cycles"]:
+        rise = cycle["rise_ns"] * 1e-9
+        sample = rise + period - 1e-9
+        tags = cycle["tags"]
+        if cycle["kind"] == "I":
+            continue
+        if "precal" in tags:
+            if done_at is not None and done_at < rise + period:
+                errors.append(f"cycle {cycle['cycle']}: pre-calibration {cycle['kind']} after cal_done")
+            if cycle["kind"] == "R":
+                for b in range(BITS):
+                    before = value_at(time, do[b], rise - 1e-9) > half
+                    after = value_at(time, do[b], sample) > half
+                    moved = any(first_crossing(time, do[b], half, d, rise, sample) is not None for d in (1, -1))
+                    if before != after or moved:
+                        errors.append(f"cycle {cycle['cycle']}: pre-calibration read reached do{b}")
+                        break
+            continue
+        if done_at is None or done_at > rise:
+            errors.append(f"cycle {cycle['cycle']}: access before cal_done")
+            continue
+        if cycle["kind"] != "R":
+            continue
+        for b in range(BITS):
+            bit = (cycle["expect"] >> b) & 1
+            level = value_at(time, do[b], sample) > half
+            moved = first_crossing(time, do[b], half, +1 if bit else -1, rise, sample)
+            if level != bool(bit) or moved is None:
+                errors.append(f"cycle {cycle['cycle']}: read of word {cycle['address']} gave a wrong or unmoved do{b}")
+                break
+    return errors
+
+
+def access_times(vectors, record, vdd):
+    """Clock edge (50%) to do within 10% of its rail, every bit of every accepted read."""
+    time = _need(vectors, "time")
+    clk = _need(vectors, "clk")
+    do = [_need(vectors, f"do{b}") for b in range(BITS)]
+    period = record["period_ns"] * 1e-9
+    found = []
+    for cycle in record["cycles"]:
+        if cycle["kind"] != "R" or "precal" in cycle["tags"]:
+            continue
+        rise = cycle["rise_ns"] * 1e-9
+        edge = first_crossing(time, clk, vdd / 2, +1, rise - 2e-9, rise + 2e-9)
+        if edge is None:
+            raise CheckError(f"no clock edge near {rise:g} s")
+        for b in range(BITS):
+            bit = (cycle["expect"] >> b) & 1
+            level = 0.9 * vdd if bit else 0.1 * vdd
+            reached = first_crossing(time, do[b], level, +1 if bit else -1, edge, rise + period - 1e-9)
+            if reached is not None:
+                found.append(reached - edge)
+    return found
+
+
+def bitline_differentials(vectors, record, vdd):
+    """Differential of each drawn column at sae (50%), signed by the stored bit, for reads with opposite columns."""
+    time = _need(vectors, "time")
+    sae = _need(vectors, "sae")
+    period = record["period_ns"] * 1e-9
+    cycles = {c["cycle"]: c for c in record["cycles"]}
+    found = []
+    for index in record["opposite"]:
+        cycle = cycles[index]
+        rise = cycle["rise_ns"] * 1e-9
+        strobe = first_crossing(time, sae, vdd / 2, +1, rise, rise + period / 2)
+        if strobe is None:
+            raise CheckError(f"sae does not fire in cycle {index}")
+        for b in range(BITS):
+            sign = 1 if (cycle["expect"] >> b) & 1 else -1
+            bl = value_at(time, _need(vectors, f"bl{b}"), strobe)
+            blb = value_at(time, _need(vectors, f"blb{b}"), strobe)
+            found.append(sign * (bl - blb))
+    return found
+
+
+def supply_current(vectors, record):
+    """Average supply current over whole cycles of the alternating write and read section."""
+    time = _need(vectors, "time")
+    current = _need(vectors, "isupply")
+    period = record["period_ns"] * 1e-9
+    tagged = [c for c in record["cycles"] if "supply" in c["tags"]]
+    if not tagged:
+        raise CheckError("the record has no supply section")
+    charge = 0.0
+    duration = 0.0
+    groups = []
+    for cycle in tagged:
+        if groups and groups[-1][-1]["cycle"] + 1 == cycle["cycle"]:
+            groups[-1].append(cycle)
+        else:
+            groups.append([cycle])
+    for group in groups:
+        start = group[0]["rise_ns"] * 1e-9
+        stop = group[-1]["rise_ns"] * 1e-9 + period
+        charge += average(time, current, start, stop) * (stop - start)
+        duration += stop - start
+    return charge / duration
+
+
+def timing_gaps(vectors, record, vdd):
+    """Wordline off to sel and wd_en off to precharge on, smallest over every accepted access."""
+    time = _need(vectors, "time")
+    wl = [_need(vectors, f"wl{r}") for r in range(ROWS)]
+    sel = [_need(vectors, f"sel{m}") for m in range(MUXES)]
+    wd_en = _need(vectors, "wd_en")
+    pre = _need(vectors, "pre")
+    period = record["period_ns"] * 1e-9
+    half = vdd / 2
+    gaps = {"wl_sel_gap_ns": [], "sel_pre_gap_ns": [], "wl_pre_gap_ns": [], "pre_return_ns": []}
+    for cycle in record["cycles"]:
+        if cycle["kind"] not in "RW" or "precal" in cycle["tags"]:
+            continue
+        rise = cycle["rise_ns"] * 1e-9
+        stop = rise + period
+        wl_off = [last_crossing(time, w, half, -1, rise, stop) for w in wl]
+        wl_off = [t for t in wl_off if t is not None]
+        select_off = [last_crossing(time, s, half, -1, rise, stop) for s in sel + ([wd_en] if cycle["kind"] == "W" else [])]
+        select_off = [t for t in select_off if t is not None]
+        if not wl_off or not select_off:
+            continue
+        pre_off = first_crossing(time, pre, half, -1, rise - 0.5e-9, stop)
+        pre_on = first_crossing(time, pre, half, +1, pre_off, stop) if pre_off is not None else None
+        if pre_on is None:
+            continue
+        gaps["wl_sel_gap_ns"].append(max(select_off) - max(wl_off))
+        gaps["sel_pre_gap_ns"].append(pre_on - max(select_off))
+        gaps["wl_pre_gap_ns"].append(pre_on - max(wl_off))
+        gaps["pre_return_ns"].append(pre_on - rise)
+    if not gaps["wl_pre_gap_ns"]:
+        raise CheckError("no access shows a wordline pulse followed by the precharge")
+    result = {name: min(values) * 1e9 for name, values in gaps.items() if name != "pre_return_ns"}
+    result["pre_return_ns"] = max(gaps["pre_return_ns"]) * 1e9
+    return result
+
+
+def ripple_hits(vectors, record, vdd):
+    """Events that a supply edge reaches: sense enables, write flips in column 0 and calibration samples."""
+    time = _need(vectors, "time")
+    wave = _need(vectors, "ripple")
+    if np.ptp(wave) < 1e-3:
+        return {"ripple_edges": 0, "ripple_sae_hits": 0, "ripple_write_hits": 0, "ripple_sample_hits": 0}
+    middle = (wave.max() + wave.min()) / 2
+    edges = np.sort(np.concatenate([crossings(time, wave, middle, d) for d in (1, -1)]))
+    half = vdd / 2
+    period = record["period_ns"] * 1e-9
+
+    def hits(events):
+        events = np.asarray(events, dtype=float)
+        if not events.size:
+            return 0
+        distance = np.min(np.abs(events[:, None] - edges[None, :]), axis=1)
+        return int(np.sum(distance <= HIT_WINDOW))
+
+    sae_events = crossings(time, _need(vectors, "sae"), half, +1)
+    cal = _need(vectors, "cal")
+    samples = [t for t in crossings(time, _need(vectors, "clk"), half, -1) if value_at(time, cal, t) > half]
+    flips = []
+    for cycle in record["cycles"]:
+        if cycle["kind"] == "W" and cycle["mux"] == 0 and "precal" not in cycle["tags"]:
+            rise = cycle["rise_ns"] * 1e-9
+            bit = cycle["data"] & 1
+            flip = first_crossing(time, _need(vectors, f"q{cycle['row']}"), half, +1 if bit else -1, rise, rise + period)
+            if flip is not None:
+                flips.append(flip)
+    return {
+        "ripple_edges": int(edges.size),
+        "ripple_sae_hits": hits(sae_events),
+        "ripple_write_hits": hits(flips),
+        "ripple_sample_hits": hits(samples),
+    }
+
+
+def judge(vectors, record, vdd):
+    errors = pattern_errors(vectors, record, vdd)
+    figures = {"errors": len(errors)}
+    access = access_times(vectors, record, vdd)
+    if access:
+        figures["access_ns"] = max(access) * 1e9
+    figures["bitline_mv"] = min(bitline_differentials(vectors, record, vdd)) * 1e3
+    figures["supply_ua"] = supply_current(vectors, record) * 1e6
+    figures.update(timing_gaps(vectors, record, vdd))
+    figures.update(ripple_hits(vectors, record, vdd))
+    return figures, errors
+
+
+def report(figures, errors):
+    """Print the failing reads as comments, then each figure as `name = value`."""
+    for line in errors[:20]:
+        print(f"# {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--raw", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "macro.raw"))
+    parser.add_argument("--expected", default="benches/macro_expected.json")
+    parser.add_argument("--vdd", type=float, default=None)
+    args = parser.parse_args(argv)
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        print("macro_check: no supply voltage given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+    try:
+        with open(args.expected) as f:
+            record = json.load(f)
+        vectors = raw.read(args.raw)
+        figures, errors = judge(vectors, record, vdd)
+    except (OSError, ValueError, KeyError, CheckError) as error:
+        print(f"macro_check: {error}", file=sys.stderr)
+        return 2
+    report(figures, errors)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from ikat import macro_check, pattern, raw
+from ikat.measure import average, crossings, first_crossing
+
+from . import synth
+
+
+@pytest.fixture(scope="module")
+def rec():
+    return synth.record()
+
+
+@pytest.fixture(scope="module")
+def clean(rec):
+    return synth.synthesize(rec)
+
+
+def reads(rec):
+    return [c for c in rec["cycles"] if c["kind"] == "R" and "precal" not in c["tags"]]
+
+
+def test_clean_record_has_known_figures(rec, clean):
+    figures, errors = macro_check.judge(clean, rec, 1.8)
+    assert errors == []
+    assert figures["errors"] == 0
+    assert figures["access_ns"] == pytest.approx(1.4 - 0.01, abs=0.005)
+    assert figures["bitline_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["supply_ua"] == pytest.approx(2.0e-12 / 20e-9 * 1e6, rel=0.01)
+    assert figures["wl_sel_gap_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["sel_pre_gap_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["wl_pre_gap_ns"] == pytest.approx(0.8, abs=0.01)
+    assert figures["pre_return_ns"] == pytest.approx(3.825, abs=0.005)
+    assert figures["ripple_edges"] == 0
+
+
+@pytest.mark.parametrize("fault", ["missed", "stale"])
+def test_missed_or_stale_read_is_an_error(rec, fault):
+    target = reads(rec)[10]["cycle"]
+    vectors = synth.synthesize(rec, faults=[(fault, target)])
+    figures, errors = macro_check.judge(vectors, rec, 1.8)
+    assert figures["errors"] >= 1
+    assert any(f"cycle {target}:" in e for e in errors)
+
+
+def test_destructive_read_is_an_error(rec):
+    figures, _ = macro_check.judge(synth.synthesize(rec, faults=["destructive"]), rec, 1.8)
+    assert figures["errors"] >= 1
+
+
+def test_accepted_precalibration_write_is_an_error(rec):
+    figures, errors = macro_check.judge(synth.synthesize(rec, faults=["precal_write"]), rec, 1.8)
+    assert figures["errors"] >= 1
+
+
+def test_accepted_precalibration_read_is_an_error(rec):
+    figures, errors = macro_check.judge(synth.synthesize(rec, faults=["precal_read"]), rec, 1.8)
+    assert figures["errors"] >= 1
+    assert any("pre-calibration read" in e for e in errors)
+
+
+def test_slowest_read_is_taken_in_either_order(rec):
+    first, second = reads(rec)[5]["cycle"], reads(rec)[30]["cycle"]
+    for slow, fast in ((first, second), (second, first)):
+        vectors = synth.synthesize(rec, access_by_cycle={slow: 3.0, fast: 2.0})
+        figures, _ = macro_check.judge(vectors, rec, 1.8)
+        assert figures["access_ns"] == pytest.approx(3.0 - 0.01, abs=0.005)
+
+
+def test_smallest_differential_is_taken_in_either_order(rec):
+    first, second = rec["opposite"][0], rec["opposite"][-1]
+    for small, large in ((first, second), (second, first)):
+        vectors = synth.synthesize(rec, dv_by_cycle={small: 70.0, large: 150.0})
+        figures, _ = macro_check.judge(vectors, rec, 1.8)
+        assert figures["bitline_mv"] == pytest.approx(70, abs=0.5)
+
+
+def test_supply_current_scales_with_charge(rec):
+    one, _ = macro_check.judge(synth.synthesize(rec, charge_pc=1.0), rec, 1.8)
+    two, _ = macro_check.judge(synth.synthesize(rec, charge_pc=2.0), rec, 1.8)
+    assert two["supply_ua"] == pytest.approx(2 * one["supply_ua"], rel=0.01)
+    assert one["supply_ua"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_precharge_before_wordline_off_gives_negative_gap(rec, clean):
+    vectors = dict(clean)
+    time = vectors["time"]
+    # wordlines held on to 4 ns after each edge, past the precharge return at 3.8 ns
+    late = np.zeros_like(time)
+    for c in rec["cycles"]:
+        if c["kind"] in "RW" and "precal" not in c["tags"]:
+            rise = c["rise_ns"] * 1e-9
+            late[(time >= rise + 0.45e-9) & (time <= rise + 4.0e-9)] = 1.8
+    vectors["wl3"] = late
+    gaps = macro_check.timing_gaps(vectors, rec, 1.8)
+    assert gaps["wl_pre_gap_ns"] < 0
+
+
+def test_ripple_edges_on_sense_enable_are_counted(rec):
+    first = rec["cycles"][rec["reset_cycles"] + 1]["rise_ns"]
+    vectors = synth.synthesize(rec, ripple_edges_ns=[first + 0.9, first + 20 + 5.0])
+    figures, _ = macro_check.judge(vectors, rec, 1.8)
+    assert figures["ripple_edges"] == 2
+    assert figures["ripple_sae_hits"] == 1
+    assert figures["ripple_sample_hits"] == 0
+
+
+def test_missing_vector_fails(rec, clean):
+    vectors = dict(clean)
+    del vectors["sae"]
+    with pytest.raises(macro_check.CheckError):
+        macro_check.judge(vectors, rec, 1.8)
+
+
+def test_raw_round_trip_binary_and_ascii(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    vectors = {"time": time, "v(a)": np.sin(time * 1e9)}
+    for binary in (True, False):
+        path = tmp_path / f"r{binary}.raw"
+        synth.write_raw(path, vectors, binary=binary)
+        back = raw.read(path)
+        assert np.allclose(back["v(a)"], vectors["v(a)"])
+        assert np.allclose(back["time"], time)
+
+
+def test_raw_bare_names_from_ngspice_wrappers(tmp_path):
+    path = tmp_path / "w.raw"
+    synth.write_raw(path, {"time": np.arange(3.0), "v(sae)": np.arange(3.0) * 2, "i(isupply)": -np.arange(3.0)})
+    back = raw.read(path)
+    assert list(back["sae"]) == [0, 2, 4]
+    assert list(back["isupply"]) == [0, -1, -2]
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    synth.write_raw(path, {"time": np.arange(5.0), "x": np.arange(5.0)})
+    path.write_bytes(path.read_bytes()[:-12])
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+    path.write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_main_fails_without_input(tmp_path, capsys):
+    assert macro_check.main(["--raw", str(tmp_path / "none.raw"), "--vdd", "1.8"]) == 2
+    assert macro_check.main(["--raw", str(tmp_path / "none.raw")]) == 2
+
+
+def test_crossings_direction_and_place():
+    time = np.linspace(0, 1, 1001)
+    wave = np.sin(2 * np.pi * time)
+    assert crossings(time, wave, 0.0, -1) == pytest.approx([0.5], abs=1e-3)
+    assert first_crossing(time, wave, 0.5, +1, 0) == pytest.approx(1 / 12, abs=1e-3)
+    assert first_crossing(time, wave, 0.5, -1, 0) == pytest.approx(5 / 12, abs=1e-3)
+    assert average(time, np.full_like(time, 3.0), 0.2, 0.7) == pytest.approx(3.0)
+
+
+def test_pattern_keeps_its_properties():
+    cycles = pattern.build()
+    assert pattern.check_properties(cycles) == []
+    assert len(pattern.opposite_reads(cycles)) >= 2
+
+
+def test_pattern_without_reread_is_refused():
+    cycles = pattern.build()
+    first_write = next(i for i, c in enumerate(cycles) if c.kind == "W" and c.row == 3 and c.data == pattern.ALL)
+    del cycles[first_write - 2]
+    assert any("single read" in p or "complements" in p for p in pattern.check_properties(cycles))
+
+
+def test_inputs_are_valid_only_in_their_window():
+    cycles = pattern.build()
+    points = pattern.waveforms(cycles)["we"]
+    write = next(c for c in cycles if c.kind == "W" and "precal" not in c.tags)
+    rise = pattern.rise_ns(write.cycle)
+    times = np.array([t for t, _ in points]) + np.arange(len(points)) * 1e-9
+    levels = np.array([v for _, v in points])
+    assert np.interp(rise - 0.5, times, levels) == 1
+    assert np.interp(rise + 0.25, times, levels) == 1
+    assert np.interp(rise + 2.0, times, levels) == 0
+    assert np.interp(rise - 1.5, times, levels) == 0
+
+
+def test_report_prints_figures_after_errors(capsys):
+    macro_check.report({"errors": 1, "access_ns": 1.23456789}, ["cycle 3: missed"])
+    assert capsys.readouterr().out.splitlines() == ["# cycle 3: missed", "errors = 1", "access_ns = 1.23457"]
+
+
+def test_input_edges_fall_only_in_the_window_edges_or_the_clock_fall():
+    cycles = pattern.build()
+    edges = set()
+    for pin, points in pattern.waveforms(cycles).items():
+        if pin == "rst_n":
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 != v1:
+                edges.add(round(t0, 3))
+    for c in cycles:
+        rise = pattern.rise_ns(c.cycle)
+        edges -= {round(rise - 1.1, 3), round(rise + 0.3, 3), round(rise - 10.05, 3)}
+    assert edges == set()
+    # a pin changes its complement on the clock fall only when the coming word differs
+    a2 = pattern.waveforms(cycles)["a2"]
+    assert len(a2) < 6 * len(cycles)

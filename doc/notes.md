@@ -1,0 +1,240 @@
+# Design notes
+
+Each design failure met while building the macro, with its cause and the fix. Figures name the bench and
+corner that produced them. All figures are from schematics; nothing is drawn yet.
+
+## Bitcell
+
+**Read upset at sf_0C_1v62.** With an access device of L = 1 um and drivers of W = 0.84 um, a read pulled the
+high node down to 0.38 V at sf_0C_1v62 (cell_read) and the cell flipped. The access device was stronger than the
+driver holding the high node. Fix: a longer access device (L = 1.5 um) and wider drivers (W = 2 um), which keep
+the high node at 1.247 V or more at sf_0C_1v62, 0.68 V above the point where the opposite driver turns on.
+
+**Write slowed by a weaker access device.** Lengthening the access device to L = 2 um brought the read current
+down to 19 to 32 uA, within the planned 10 to 30 uA, but the write at fs_85C_1v98 then took 1.25 ns against a
+1.5 ns budget (cell_write). L = 1.5 um was kept. The write takes 0.92 ns at fs_85C_1v98, and the read current is
+23 to 39 uA, which only adds read signal.
+
+**Low node pulled below ground when the wordline falls.** The long access channel releases its charge into
+the stored-low node, which dips to -0.15 to -0.37 V until the access device's drain junction clamps it. The
+stored state is not disturbed. This is noted because it injects a short substrate current in every access.
+
+**Retention beyond 50 us.** At fs_85C_1v98 the stored-low node keeps rising after the 50 us that the hold row
+measures: 0.16 V at 0.5 ms, 0.47 V at 3 ms, and 0.71 V when settled at 100 ms (bare cell, default gmin). The high
+node stays at 1.98 V and the cell does not flip, but the margin of the 0.3 V hold limit is only held for the
+time that the row names. About 2 pA of the equilibrium leakage is ngspice's default gmin. With gmin = 1e-15 the
+node reaches 0.21 V at 3 ms.
+
+## Timing, decoder and io
+
+**Precharge returned too soon after sel.** The first delay line spaced its taps so that sel fell only 0.197 ns
+before the precharge returned at tt_25C_1v80 (timing), which would have gone under the 0.2 ns minimum at
+ff_85C_1v98. Fix: four L = 0.5 um delay cells between taps. The smallest gap is now 0.42 ns at ff_85C_1v98.
+
+**Wordline pulse shorter than the write.** The pulse was 1.45 ns at fs_85C_1v98, under the cell's 1.5 ns write
+budget. Fix: a fifth L = 1 um cell before the first tap, for a 1.79 ns pulse at fs_85C_1v98.
+
+**sae too close to the wordline.** sae came 0.29 ns after the wordline at tt_25C_1v80. Fix: a third delay cell
+after the replica wordline, for 0.43 ns at tt_25C_1v80 and 0.34 ns at ff_85C_1v98.
+
+**Wordline load underestimated.** The access devices are 0.42/1.5 um lvt, eight times the gate area first
+assumed. The wordline driver went from 4/1.5 to 8/3 um and the sae replica row was rebuilt on the real device.
+
+**Wire loads counted twice.** ikat_array carries the 14 fF wires of pre, sel, wd_en and sae, so the copies in
+ikat_timing were removed and the timing bench adds them instead.
+
+**Slow corner.** The kit's gates in this design slow by only 1.4 to 1.5 times from tt_25C_1v80 to ss_0C_1v62
+(timing), not the 2.2 to 2.5 times of the plan's budget.
+
+## Sense amplifier and calibration
+
+**Trim step of 45 to 52 mV a unit.** The first amplifier had a strong tail that left the input pair in triode
+at about 1 V of overdrive, so a unit of minimum switch and minimum gate moved the trip point by 45 to 52 mV
+(sense, tt_25C_1v80). A weak tail (1/0.3 um) brought the step to 3.9 to 23 mV, but the latch then took 1.4 to
+3 ns to resolve, which left read access near 4.8 ns at ss_0C_1v62.
+
+**Second cut.** A strong tail (4/0.15 um) resolves in 0.43 to 0.90 ns (sense, every corner). Each trim unit is
+now one minimum PMOS varactor with its gate on the latch node and its source and drain on the trim bit, about
+0.4 fF between states, with no switch junction left on the node. The steps are even within a corner (the
+largest is 1.16 times the smallest at tt_25C_1v80) and monotonic over codes 0 to 15 at every corner.
+
+**Step spread over corners, open.** The step follows the supply, the temperature and the PMOS corner: 2.83 mV
+at sf_0C_1v62 and 9.77 mV at fs_85C_1v98 (sense). Weak, strong and mirrored tails, a longer input pair, no reset
+of the pair's drains, shorter latch NMOS and NMOS varactors all left the ratio between 3.2 and 3.8. The plan's 3
+to 6 mV is met at tt_25C_1v80, ss_0C_1v62 and sf_0C_1v62 only.
+
+**Calibration and read see different steps, open.** With the data lines clamped to ground, as in calibration,
+the step is 1.8 to 2.1 times the step with floating lines that the input pair's kickback has lifted, as in a
+read. A sample with a large untrimmed offset will keep a residual of about 0.45 times that offset. No sample run
+so far kept more than 3.5 mV (offset, two samples at each corner).
+
+**Half unit too large.** An NMOS switch alone was worth 2.3 units (-12.6 mV at tt_25C_1v80 against a 5.5 mV
+step), because no minimum device is half a unit. The half unit is now a 0.46/0.15 um NMOS with a floating source
+(2.5 units) set against two varactors on the other output, and the cal shift is 0.38 to 0.65 of a step.
+
+**Kickback.** The input pair's gate charge lifts both data lines and bitlines by 0.2 to 0.5 V after sae. It
+does no harm to a read, because the decision is made by then, and it is cleared by the precharge.
+
+**Controller build.** vlnggen names its library after a `.v` source only, so the `.sv` build came out as a bare
+`.so`. The Makefile renames it. ngspice also drops `-W` options given to vlnggen.
+
+**Bench traps.** In ngspice's control language `>` and `<>` inside `if` and `let` act as redirects, so `gt`,
+`lt` and `ne` are used. Values held in `let` vectors are erased by `destroy all` between runs of a search, so
+they are carried in `set` strings. A differential injection that kept running after sae understated the trip
+point by about 25 %, so the offset bench holds the differential from sae on.
+
+## Macro
+
+Figures in this section are from the macro bench on schematics (`signoff run signoff/ikat.toml` in a clean
+clone, controller in d_cosim).
+
+**Missed and reverted reads, open.** At tt_25C_1v80 the pattern gave 2 errors and at ff_85C_1v98 5 errors, all
+of one kind: the bitline differential at sae was correct (250 to 500 mV with the right sign) but do ended the
+cycle at the previous word. In one read at tt_25C_1v80 (cycle 71) do reached the right word 1.6 ns after the
+edge and fell back to the old one about 3.5 ns after it, when sae fell and the amplifier was reset, while do_en
+was still high. The amplifier alone, fired by a driven sae with 0.4 V of differential through 2 kohm onto 45 fF at
+tt_25C_1v80 (a scratch deck, not a project bench), holds its output latch through the reset in both polarities,
+so the reversion does not come from the output latch alone. The do path (do_en against the reset, and the kit
+latch in ikat_io) is next to examine. Not fixed. fs_85C_1v98 gave no errors, with and without 150 mV of ripple. A second look (session 2, scratch deck on the
+amplifier with its column loads at tt_25C_1v80): with sae falling in 80, 400 and 800 ps and 50 mV of either sign,
+out stayed within 50 mV of its rail through the reset, so a race between the tail turning off and the reset
+devices turning on is not the cause at block level either.
+
+**Reverted reads with the do latch closed before the reset (session 3, open).** After the timing change that
+closes the do latches one delay cell before sae falls, the signoff run of the macro bench at sf_0C_1v62 (clean
+clone of commit 75621eb, `.ci/run`) still gave 2 errors, where a scratch run at the same corner with the
+stimulus before commit 9a7a9e9 gave none. In cycle 26, do0 and do3 rose to the right word at 2.29 ns after the
+edge, sae fell at 4.38 ns, and both fell back together at 5.19 ns, before the precharge returned at 5.73 ns; in
+cycle 164 the same at 5.07 ns. The do latches therefore lose their state while closed, as in the entry below,
+and the time step that carries it is the next suspect. Not fixed.
+
+**do latches lose their set state during calibration, open.** The bench sets the four do latches to 1111 before
+reset so that an accepted pre-calibration read shows. At tt_25C_1v80 two of them fell to 0 at 311.9 ns, 1.9 ns
+after a rising edge in the middle of calibration, when no do_en fired. The first read after calibration then
+expects do to move and counts an error. The set state through the latch's internal nodes is suspect, as is
+coupling from the amplifier's output into the closed kit latch. Not fixed.
+
+**Precharge returns before the wordline falls in writes, open.** In every write the precharge returned and
+sel and wd_en fell about 1 ns earlier than in a read, before the wordline fell (macro.wl_pre_gap_ns of -0.05 to
+-0.51 ns, smallest in writes). In reads the order holds with 0.6 to 1.4 ns of margin. The timing bench, which
+loads the block with estimated loads, showed positive gaps in writes too, so the cause lies in the macro's own
+loading or coupling of the delay line during a write. Writes still complete at every corner run so far, but
+the precharge fights the write driver for about 0.3 ns.
+
+## Simulation
+
+**do latches closed by the same edge that reset the amplifiers (session 3, fixed).** sae and do_en were both
+ANDs of the same delayed replica wordline, so the do latches closed while the amplifiers were being reset, and
+the order of the two was left to the simulator's time step (see 'Reverted reads taken across one long time
+step' below). Fix: sae falls one delay cell (two inverters, the first 0.5 um long) after do_en, through an
+OAI gate that keeps its rise with do_en. The timing bench at ff_85C_1v98 (`signoff sim benches/design.toml
+timing`, schematic) shows do_en falling 0.146 ns before sae (gap_do_en_sae_ns) and the precharge returning
+0.261 ns after sae (gap_sae_pre_ns).
+
+**Set-up time of a macro run (session 3).** A start-up file in the run folder with `set ng_nomodcheck` and
+`set skywaterpdk` took the time to the first time point of the macro deck at tt_25C_1v80 from 164.7 s to
+78.6 s (plain ngspice, deck stopped at 0.2 ns), with the same operating point (227 iterations in both). The
+macro bench writes it and points ngspice at it through SPICE_USERINIT_DIR.
+
+**Device bypass (session 3).** Over the first 330 ns of the macro deck at tt_25C_1v80 and reltol = 2e-3,
+`bypass=1` took the transient from 182.6 s to 92.8 s (1625 and 1623 accepted time points, 10031 and 9993
+iterations; device load from 152.5 s to 72.0 s). The rising edges of sae matched to 1.5 ps; its falling edges
+moved by up to 0.22 ns, as much as between reltol = 1e-3 and 2e-3 without bypass (see the next entry). The
+session-1 entry above, which found that bypass changed nothing, was made at other settings and is not borne out
+by this run. The offset bench does not use bypass: on the offset deck at tt_25C_1v80, sample 1, bypass moved
+untrimmed_mv from 6.18 to 3.06 mV (offset_mv 1.56 and 1.53 mV).
+
+**Self-timed falling edges scatter by the charge tolerance (session 3, open).** In the macro runs the falling
+edges that the delay line times (wordline off, sel off, sae off, precharge on) moved from cycle to cycle by up
+to 0.5 ns for the same access, while the rising edges held within a few ps. Over reads and writes of the first
+1000 ns at tt_25C_1v80 (scratch decks, bypass on), the spread of the precharge return was 3.58 to 4.08 ns after
+the edge at reltol = 2e-3 and 3.70 to 4.02 ns at 5e-3, but 3.63 to 3.70 ns with chgtol = 1e-15, the same with
+chgtol = 1e-16 (3.61 to 3.66 ns) and without bypass (3.62 to 3.71 ns), and 3.62 to 3.64 ns with trtol = 1. The
+delay line's nodes hold a few fF, whose charge is below ngspice's default charge tolerance of 1e-14 C, so the
+time step across their transitions is not limited by their truncation error. The accurate settings cost twice
+the time points (10104 against 5344 in those 1000 ns), which the CI budget does not allow, so the macro bench
+keeps the default chgtol and its timing gaps carry this scatter: at reltol = 2e-3 the smallest gaps stayed
+positive at every corner run (wl_sel_gap_ns 0.28 to 0.37 ns). At reltol = 5e-3 (same bypass, whole run at
+tt_25C_1v80) the scatter reached -0.49 ns and the run gave 10 errors, so the bench stays at 2e-3. Delay cells
+with more capacitance on their internal nodes would bring them above the charge tolerance; not done.
+
+**Input complements on the clock fall (session 3).** The macro stimulus turned each pin to the complement of
+the coming word 0.3 ns before the clock fell, a fifth time-step event in every cycle. It now changes with the
+clock's falling edge, and only on pins whose complement changes: 22687 time points in a whole run at
+tt_25C_1v80 against 24345 (-7 %).
+
+**A macro run at ss_0C_1v62 needs three times the Newton iterations (session 3, open).** The whole macro run at
+ss_0C_1v62 did not finish in CI (90 minute time-out) nor in a scratch run stopped after 112 CPU minutes. Scratch
+decks at ss_0C_1v62 with the bench's settings: the first 420 ns (reset and calibration) took 1738 points and 12487
+iterations, like tt_25C_1v80; up to 1500 ns, 14776 points and 392039 iterations (26.5 a point, against 7.7 at
+tt_25C_1v80 over its first 600 ns). The cost lies in the accesses: a read cycle at 1070 to 1090 ns takes 500 to
+680 time points, about 75 in every 0.5 ns while the wordline is up, where tt_25C_1v80 takes about 3. The saved
+signals show no oscillation beyond the sub-millivolt point-to-point alternation seen on many nodes. Tried up to
+1150 ns at ss_0C_1v62 (iterations, accepted points): bench settings 198556, 8884; trapezoidal damping xmu = 0.45
+209745, 9043; xmu = 0.4 230392, 9376; gear 242754, 11937; no bypass (to 600 ns) 34969 against 33465 with it.
+In a run that saved the amplifier's inner nodes, the tail node of the amplifier (floating between the off tail
+device and the input pair while sae is low) sat at -0.96 V between firings, which no leakage path can give;
+a reset device holding the tail at ground while sae is low left the iterations unchanged (201032, 9008) and was
+not kept. A run that saved every node from 1030 to 1110 ns (scratch deck, bench settings) gives the best lead:
+between 1 and 3 ns after the edge of the write at 1070 ns, ss_0C_1v62 took 301 time points against 118 at
+tt_25C_1v80, and on most of them the evaluation nodes of the row decoder's dynamic gates (xdecoder.e4 to e14,
+10 to 19 mV peak to peak) and the inner nodes of its series stacks (ndpa*_s1, ndpb*_s1) and of the timing
+block's gates turned direction at every point, 175 to 199 turns in 301 points, where tt_25C_1v80 shows 62 to 78
+turns in 118. These are nodes held only by transistors that are off or nearly so, whose conductance is least at
+ss_0C_1v62. The same run shows the delay line's inner nodes (xtiming.dla1m to dla4m) driven to -0.49 to -0.58 V
+as the long-channel inverters release their channel charge into them, down to the drain junction's clamp. Not
+fixed: the cause is not found; the ss rows of the macro bench stay pending.
+
+**The offset bench's untrimmed figure follows the time step (session 3, open).** On the offset deck at
+tt_25C_1v80, sample 1, a maximum step of 4 ns or 10 ns in place of ngspice's default of 1 ns moved
+untrimmed_mv from 6.18 to 3.13 mV and step_mv from 4.62 to 1.57 mV, while offset_mv stayed at 1.56 mV and the
+sample margin at 11.50 ns. untrimmed_mv and step_mv are reported, not judged; their ramps are resolved only to
+2.5 mV (untrimmed) and 0.6 mV (trimmed) a cycle. Not fixed.
+
+**XSPICE devices cut trtol to 1.** With the controller in d_cosim, ngspice reduces trtol from 7 to 1 for the
+whole circuit, which doubled the time points of the macro bench (2065 against 967 in the first 100 ns at
+tt_25C_1v80). The bench sets `xtrtol=7`.
+
+**Macro bench too slow.** The first full macro run at tt_25C_1v80 had not finished after 30 CPU minutes
+(signoff's time-out) and was still running after 60. In the first 700 ns (reset, calibration and nine accesses)
+ngspice took 7.6 Newton iterations a time point at about 8 ms an iteration. Device bypass and KLU changed
+nothing, gear integration doubled the iterations, and removing the controller's XSPICE devices did not help.
+Fix: a 2 ns maximum step, reltol = 5e-3 and vntol = 10 uV, which took the same 700 ns from 472 to 285 CPU s. The
+pattern judges logic levels, access times to 10 % of the rail and bitline differentials near 100 mV, none of
+which moves at that tolerance. The ripple edge is placed from a table of sae delays by corner (timing bench) in
+place of a short placement run, which saved one model expansion a run.
+
+**Where a macro run spends its time (session 2 profile, open).** Plain ngspice, one thread, tt_25C_1v80, the
+macro deck stopped at 700 ns (reset, calibration and nine accesses), three other runs on the machine: 170 s
+before the first time point (model expansion and operating point), then 2854 accepted and 60 rejected time points
+in 228 s, with 20322 Newton iterations (7.1 a point) at 9.1 ms an iteration, 81 % of it device load. In the CI
+run at tt_25C_1v80 (19418 points in all) a cycle with no access, during reset, already takes 72 to 85 points,
+and an access cycle 100 to 330. The idle count matches four edge events a cycle (clock rise, clock fall, the
+inputs turning valid 1 ns before the edge and back 0.3 ns after it): ngspice cuts the step to a tenth at each
+breakpoint and regrows it by doubling, about 18 to 21 points an event. Tolerances do not move it: abstol = 1e-10
+changed the iterations by 1 %, vntol = 1e-4 by 6 %, and chgtol = 1e-15 made the run 30 % slower (436 rejected
+points). At that rate a whole run at tt_25C_1v80 would take about 22 CPU minutes (extrapolated, not run), against
+63 in CI beside seven other runs, so memory traffic (2.4 GB a run) is suspect as well. Not fixed: the whole CI still exceeds 120 minutes (ci_time in
+signoff/pending).
+
+**Reverted reads taken across one long time step (session 2, open).** A rerun of the macro deck at tt_25C_1v80
+to 1440 ns with the amplifier and do latch of bit 0 saved (plain ngspice, scratch deck) reproduced both faults
+in other cycles: do3 lost its set state at 311.66 ns during calibration, and in cycle 59 do0 rose at 1191.62 ns
+and fell back at 1193.18 ns. In that read the amplifier decided correctly (o2 to 1.80 V, s2 to 0 V) and the
+do latch held 1.80 V until 1192.88 ns. ngspice then took one step of 0.30 ns to 1193.18 ns, across the whole
+fall of sae and do_en and the reset of the amplifier (saeb from 0 to 1.51 V, do_en from 1.80 to 0.58 V, o2 from
+1.80 to 0.97 V in a single step), and the latch's storage node came out at 0.09 V. With the loose tolerance of
+the bench (reltol = 5e-3, set for speed in session 1) the order of the latch closing and its input moving is not
+resolved, so the reverted reads are at least partly an artefact of the time step; the CI run and this rerun
+failed in different cycles. The first 330 ns rerun with reltol = 1e-3 and with reltol = 2e-3 kept all four do
+latches in their set state through calibration, where reltol = 5e-3 had lost do3 at 311.66 ns. Over those
+330 ns the records hold 2123 time points at 1e-3, 1625 at 2e-3 and 1286 at 5e-3. The macro bench now uses
+reltol = 2e-3. A whole pattern has not been run at that tolerance yet, so the pattern rows keep their figures
+from the CI run at 5e-3, and a macro run will take about 1.3 times longer, which lengthens the CI further.
+
+**Model expansion.** Each kit MOSFET is a subcircuit whose binned models carry instance expressions, so ngspice
+builds a private set of models for every one of the macro's transistors. Expansion takes about 100 s and 2.4 GB
+before the first time point of every macro run.
+
+**`ln` as a name.** ngspice treats `ln` as its logarithm function, so a parameter or node named `ln` breaks the
+expression that uses it.
