@@ -41,6 +41,7 @@ cload3 do3 0 20f
 .save v(xmacro.xarray.xslice0.xsense.xcolumn.bl) v(xmacro.xarray.xslice1.xsense.xcolumn.bl) v(xmacro.xarray.xslice2.xsense.xcolumn.bl) v(xmacro.xarray.xslice3.xsense.xcolumn.bl) v(xmacro.xarray.xslice0.xsense.xcolumn.blb) v(xmacro.xarray.xslice1.xsense.xcolumn.blb) v(xmacro.xarray.xslice2.xsense.xcolumn.blb) v(xmacro.xarray.xslice3.xsense.xcolumn.blb)
 .save v(xmacro.xarray.xslice0.xsense.xcolumn.x0.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x1.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x2.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x3.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x4.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x5.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x6.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x7.q)
 .save v(xmacro.xarray.xslice0.xsense.xcolumn.x8.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x9.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x10.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x11.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x12.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x13.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x14.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x15.q)
+.save v(xmacro.dec_en) v(xmacro.xdecoder.pa0) v(xmacro.xdecoder.pa1) v(xmacro.xdecoder.pa2) v(xmacro.xdecoder.pa3) v(xmacro.xdecoder.pb0) v(xmacro.xdecoder.pb1) v(xmacro.xdecoder.pb2) v(xmacro.xdecoder.pb3)
 
 * xspice devices cut trtol to 1 by default, which doubles the time points; the pattern judges logic levels
 * and bitline differentials of 100 mV; reltol 5e-3 let one 0.3 ns step cross the fall of sae and do_en and the
@@ -111,7 +112,16 @@ let q12 = v(xmacro.xarray.xslice0.xsense.xcolumn.x12.q)
 let q13 = v(xmacro.xarray.xslice0.xsense.xcolumn.x13.q)
 let q14 = v(xmacro.xarray.xslice0.xsense.xcolumn.x14.q)
 let q15 = v(xmacro.xarray.xslice0.xsense.xcolumn.x15.q)
-write macro.raw isupply sae pre wd_en clk cal cal_done ripple do0 do1 do2 do3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let dec_en = v(xmacro.dec_en)
+let pa0 = v(xmacro.xdecoder.pa0)
+let pa1 = v(xmacro.xdecoder.pa1)
+let pa2 = v(xmacro.xdecoder.pa2)
+let pa3 = v(xmacro.xdecoder.pa3)
+let pb0 = v(xmacro.xdecoder.pb0)
+let pb1 = v(xmacro.xdecoder.pb1)
+let pb2 = v(xmacro.xdecoder.pb2)
+let pb3 = v(xmacro.xdecoder.pb3)
+write macro.raw isupply sae pre wd_en clk cal cal_done ripple do0 do1 do2 do3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 dec_en pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3
 .endc
 
 .end

@@ -1,4 +1,5 @@
-"""Judge a macro bench run: pattern errors, access time, bitline differential, supply current and timing gaps."""
+"""Judge a macro bench run: pattern errors, access time, bitline differential, supply current, timing gaps and
+predecode margin."""
 
 import argparse
 import json
@@ -178,6 +179,44 @@ def timing_gaps(vectors, record, vdd):
     return result
 
 
+def predecode_margins(vectors, record, vdd):
+    """Last predecode line within 10% of its final rail to dec_en (50%, rising), every accepted access."""
+    time = _need(vectors, "time")
+    lines = [_need(vectors, f"{group}{i}") for group in ("pa", "pb") for i in range(4)]
+    dec_en = _need(vectors, "dec_en")
+    period = record["period_ns"] * 1e-9
+    found = []
+    for cycle in record["cycles"]:
+        if cycle["kind"] not in "RW" or "precal" in cycle["tags"]:
+            continue
+        rise = cycle["rise_ns"] * 1e-9
+        fire = first_crossing(time, dec_en, vdd / 2, +1, rise - 1e-9, rise + period / 2)
+        if fire is None:
+            continue
+        # the input latches open at the clock fall before the edge, and they are closed a quarter
+        # period after it, where the line is taken to be at its final rail
+        start = rise - period / 2
+        final_at = rise + period / 4
+        settled = []
+        for line in lines:
+            high = value_at(time, line, final_at) > vdd / 2
+            level, direction = (0.9 * vdd, +1) if high else (0.1 * vdd, -1)
+            if (value_at(time, line, fire) - level) * direction > 0:
+                entry = last_crossing(time, line, level, direction, start, fire)
+            else:
+                entry = first_crossing(time, line, level, direction, fire, final_at)
+                if entry is None:
+                    # never settles in the cycle, so the margin comes out as -inf
+                    entry = np.inf
+            if entry is not None:
+                settled.append(entry)
+        if settled:
+            found.append(fire - max(settled))
+    if not found:
+        raise CheckError("no accepted access shows dec_en firing after a predecode line moved")
+    return min(found) * 1e9
+
+
 def ripple_hits(vectors, record, vdd):
     """Events that a supply edge reaches: sense enables, write flips in column 0 and calibration samples."""
     time = _need(vectors, "time")
@@ -224,6 +263,7 @@ def judge(vectors, record, vdd):
     figures["bitline_mv"] = min(bitline_differentials(vectors, record, vdd)) * 1e3
     figures["supply_ua"] = supply_current(vectors, record) * 1e6
     figures.update(timing_gaps(vectors, record, vdd))
+    figures["predecode_margin_ns"] = predecode_margins(vectors, record, vdd)
     figures.update(ripple_hits(vectors, record, vdd))
     return figures, errors
 

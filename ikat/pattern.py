@@ -11,7 +11,7 @@ ALL = 0b1111
 
 PERIOD_NS = 20.0
 FIRST_RISE_NS = 10.0
-SETUP_NS = 1.0
+SETUP_NS = 2.0
 HOLD_NS = 0.3
 EDGE_NS = 0.1
 
@@ -21,8 +21,10 @@ PRECAL_WRITE_CYCLE = RESET_CYCLES + 2
 PRECAL_READ_CYCLE = RESET_CYCLES + 4
 
 MUX_ROW = 7
-PRECAL_WRITE_WORD = (MUX_ROW, 2)
-PRECAL_READ_WORD = (0, 0)
+
+# the pre-calibration write and read share one word; should both be accepted, do holds still, but the word's
+# first read after calibration then fails on the write
+PRECAL_WORD = (0, 0)
 
 
 def initial_word(row, mux):
@@ -62,47 +64,56 @@ def _accesses():
     def write(row, mux, data, *tags):
         ops.append(Access("W", row, mux, data, tags=list(tags)))
 
-    # pre-calibration targets read back before any write reaches them
-    x_row, x_mux = PRECAL_WRITE_WORD
-    y_row, y_mux = PRECAL_READ_WORD
-    for _ in range(2):
-        read(y_row, y_mux, "precal_check")
-        read(x_row, x_mux, "precal_check")
+    even = list(range(0, ROWS, 2))
+    odd = list(range(1, ROWS, 2))
+    precal_row, _ = PRECAL_WORD
 
-    # every row of mux setting 0 cleared
-    for row in range(ROWS):
-        write(row, 0, 0)
-
-    # march up: read 0 twice, write 1, read 1; the previous row's 1 separates the reads
-    for row in range(ROWS):
-        separator = (row - 1, 0) if row else PRECAL_WRITE_WORD
-        read(row, 0, *(["opposite"] if row == ROWS - 1 else []))
-        read(*separator)
-        read(row, 0, *(["opposite"] if row == ROWS - 1 else []))
+    # even rows up, so that row 0, still in its set state, is read against fifteen ones
+    for row in even[1:]:
         write(row, 0, ALL)
-        read(row, 0, *(["opposite"] if row == 0 else []))
+    read(precal_row, 0, "precal_check", "opposite")
+    read(even[1], 0)
+    read(precal_row, 0, "precal_check", "opposite")
+    write(precal_row, 0, ALL)
+    read(even[1], 0)
+    write(even[1], 0, 0)
 
-    # every mux setting of one row, both polarities, alternating writes and reads
-    for data in (0, ALL):
-        other = ALL ^ data
-        write(MUX_ROW, 1, data, "supply")
-        read(MUX_ROW, 1, "supply")
-        write(MUX_ROW, 2, other, "supply")
-        read(MUX_ROW, 2, "supply")
-        write(MUX_ROW, 3, data, "supply")
-        read(MUX_ROW, 3, "supply")
-        read(MUX_ROW, 2)
-        read(MUX_ROW, 1)
-        read(MUX_ROW, 2)
-        read(MUX_ROW, 3)
+    # odd rows down while even rows return; each odd row is read between the two reads of an even row
+    partners = even[2:] + [precal_row]
+    for row, partner in zip(odd, partners):
+        write(row, 0, 0)
+        read(row, 0)
+        read(partner, 0)
+        read(row, 0)
+        if partner == precal_row:
+            # row 0 is the last one high, against fifteen zeros
+            write(odd[-1], 0, 0)
+            read(partner, 0, "opposite")
+        else:
+            read(partner, 0)
+            write(partner, 0, 0)
 
-    # every written word once more, with a zero word between the ones
-    zero_word = (MUX_ROW, 2)
+    # mux settings 1 to 3 of one row and the last returns of mux 0, alternating writes and reads for the
+    # supply current
+    supply = [
+        ("W", MUX_ROW, 1, ALL), ("R", odd[-1], 0), ("W", MUX_ROW, 2, 0), ("R", MUX_ROW, 1),
+        ("W", MUX_ROW, 3, ALL), ("R", MUX_ROW, 2), ("W", precal_row, 0, 0), ("R", MUX_ROW, 3),
+        ("W", odd[0], 0, ALL), ("R", odd[-1], 0), ("W", odd[-1], 0, ALL), ("R", MUX_ROW, 1),
+        ("W", MUX_ROW, 1, 0), ("R", MUX_ROW, 2), ("W", MUX_ROW, 2, ALL), ("R", MUX_ROW, 3),
+    ]
+    for kind, row, mux, *data in supply:
+        if kind == "W":
+            write(row, mux, data[0], "supply")
+        else:
+            read(row, mux, "supply")
+    write(MUX_ROW, 3, 0)
+    for row in odd[1:-1]:
+        write(row, 0, ALL)
+
+    # every written word once more, after the last write
     for row in range(ROWS):
-        read(zero_word[0], zero_word[1], "final")
         read(row, 0, "final")
-    for mux in (1, 3):
-        read(zero_word[0], zero_word[1], "final")
+    for mux in range(1, MUXES):
         read(MUX_ROW, mux, "final")
     return ops
 
@@ -113,9 +124,9 @@ def build():
     cycles = []
     for k in range(RESET_CYCLES + CAL_CYCLES):
         if k == PRECAL_WRITE_CYCLE:
-            access = Access("W", *PRECAL_WRITE_WORD, ALL ^ initial_word(*PRECAL_WRITE_WORD), ["precal"])
+            access = Access("W", *PRECAL_WORD, ALL ^ initial_word(*PRECAL_WORD), ["precal"])
         elif k == PRECAL_READ_CYCLE:
-            access = Access("R", *PRECAL_READ_WORD, tags=["precal"])
+            access = Access("R", *PRECAL_WORD, tags=["precal"])
         else:
             access = Access("I", MUX_ROW, 0, tags=["reset" if k < RESET_CYCLES else "cal"])
         access.cycle = k
@@ -136,49 +147,73 @@ def check_properties(cycles):
     problems = []
     post = [c for c in cycles if c.kind != "I" and "precal" not in c.tags]
     reads = [c for c in post if c.kind == "R"]
+    writes = [c for c in post if c.kind == "W"]
 
     for first, second in zip(reads, reads[1:]):
         if (first.expect ^ second.expect) != ALL:
             problems.append(f"reads at cycles {first.cycle} and {second.cycle} expect words that are not complements")
 
+    # reads of each word since its last write
     pending = {}
+    written_once = set()
     for access in post:
         if access.kind == "R":
             pending[access.word] = pending.get(access.word, 0) + 1
-        else:
-            if pending.get(access.word) == 1:
-                problems.append(f"word {access.word} is rewritten at cycle {access.cycle} after a single read")
-            pending[access.word] = 0
-    written = {c.word for c in post if c.kind == "W"}
-    for word in written:
-        last_write = max(c.cycle for c in post if c.kind == "W" and c.word == word)
-        if not any(c.kind == "R" and c.word == word and "final" in c.tags and c.cycle > last_write for c in post):
-            problems.append(f"word {word} is not read in the final section")
+            continue
+        count = pending.get(access.word, 0)
+        if count == 1:
+            problems.append(f"word {access.word} is rewritten at cycle {access.cycle} after a single read")
+        elif count == 0 and access.word in written_once:
+            problems.append(f"word {access.word} is rewritten at cycle {access.cycle} before it is read back")
+        pending[access.word] = 0
+        written_once.add(access.word)
+
+    last_write = max((c.cycle for c in writes), default=-1)
+    for word in {c.word for c in writes}:
+        if not any(c.word == word and "final" in c.tags and c.cycle > last_write for c in reads):
+            problems.append(f"word {word} is not read in the final section, after the last write")
 
     def polarities(row, mux):
-        seen_write = {c.data for c in post if c.kind == "W" and c.word == (row, mux)}
+        stored = initial_word(row, mux)
+        flipped = set()
+        for access in writes:
+            if access.word == (row, mux):
+                if access.data != stored:
+                    flipped.add(access.data)
+                stored = access.data
         seen_read = {c.expect for c in reads if c.word == (row, mux)}
-        return seen_write >= {0, ALL} and seen_read >= {0, ALL}
+        return flipped >= {0, ALL} and seen_read >= {0, ALL}
 
     for row in range(ROWS):
         if not polarities(row, 0):
-            problems.append(f"row {row} is not written and read in both polarities through mux 0")
+            problems.append(f"row {row} is not written over its opposite and read in both polarities through mux 0")
     for mux in range(MUXES):
         if not polarities(MUX_ROW, mux):
-            problems.append(f"mux {mux} of row {MUX_ROW} is not written and read in both polarities")
+            problems.append(f"mux {mux} of row {MUX_ROW} is not written over its opposite and read in both polarities")
 
     opposite = opposite_reads(cycles)
     for polarity in (0, ALL):
         if not any(c.expect == polarity for c in opposite):
             problems.append(f"no read of {polarity:04b} sees fifteen opposite cells in its column")
+    tagged = [c for c in cycles if "opposite" in c.tags]
+    if len(tagged) != len(opposite):
+        problems.append("a read tagged opposite does not see fifteen opposite cells in its column")
+
+    for row in range(ROWS):
+        bits = [(initial_word(row, col % MUXES) >> (col // MUXES)) & 1 for col in range(MUXES * BITS)]
+        if any(left == right for left, right in zip(bits, bits[1:])):
+            problems.append(f"row {row} does not start with every cell opposite to its neighbours")
 
     precal = [c for c in cycles if "precal" in c.tags]
     if {c.kind for c in precal} != {"R", "W"}:
         problems.append("one write and one read must be tried before calibration ends")
+    first_post = min((c.cycle for c in post), default=None)
     for access in precal:
         later = [c for c in post if c.word == access.word]
         if not later or later[0].kind != "R":
             problems.append(f"pre-calibration {access.kind} target {access.word} is not read back before a write")
+        if first_post is not None and access.cycle > first_post:
+            problems.append(f"pre-calibration {access.kind} at cycle {access.cycle} lies among the accesses")
 
     kinds = [c.kind for c in post if "supply" in c.tags]
     if len(kinds) < 4 or any(a == b for a, b in zip(kinds, kinds[1:])):
@@ -247,7 +282,7 @@ def stimulus(cycles):
     end = rise_ns(len(cycles)) + 2.0
     lines.append(f".param t_stop={end:.1f}n")
     lines.append("* do latches start opposite to the word of the pre-calibration read")
-    held = ALL ^ initial_word(*PRECAL_READ_WORD)
+    held = ALL ^ initial_word(*PRECAL_WORD)
     for bit in range(BITS):
         value = (held >> bit) & 1
         latch = f"xmacro.xio.xldo{bit}"
@@ -271,6 +306,7 @@ def cell_node(row, col):
 
 def expected(cycles):
     return {
+        "generated": "by ikat/pattern.py; do not edit",
         "period_ns": PERIOD_NS,
         "first_rise_ns": FIRST_RISE_NS,
         "cal_cycles": CAL_CYCLES,
@@ -292,9 +328,10 @@ def main(argv):
     out_stimulus, out_expected = argv[1], argv[2]
     with open(out_stimulus, "w") as f:
         f.write(stimulus(cycles))
+    # the generator's note goes on the first line, beside the opening brace
+    text = json.dumps(expected(cycles), indent=1)
     with open(out_expected, "w") as f:
-        json.dump(expected(cycles), f, indent=1)
-        f.write("\n")
+        f.write("{" + text[1:].lstrip() + "\n")
     return 0
 
 

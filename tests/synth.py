@@ -6,6 +6,8 @@ from ikat import pattern
 
 NS = 1e-9
 EDGE = 0.05 * NS
+PREDECODE_RAMP = 0.4 * NS
+DEC_EN_DELAY = 0.35 * NS
 
 
 class Signal:
@@ -33,13 +35,16 @@ def record():
 
 
 def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(), access_by_cycle=None,
-               dv_by_cycle=None, ripple_edges_ns=()):
+               dv_by_cycle=None, ripple_edges_ns=(), predecode_ns=0.6, predecode_by_cycle=None):
     """Vectors of a macro that does what the record expects, with the named faults planted."""
     period = rec["period_ns"] * NS
     faults = set(faults)
     access_by_cycle = access_by_cycle or {}
     dv_by_cycle = dv_by_cycle or {}
-    sig = {name: Signal() for name in ["clk", "cal", "cal_done", "sae", "pre", "wd_en", "isupply", "ripple"]}
+    predecode_by_cycle = predecode_by_cycle or {}
+    names = ["clk", "cal", "cal_done", "sae", "pre", "wd_en", "dec_en", "isupply", "ripple"]
+    names += [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)]
+    sig = {name: Signal() for name in names}
     for b in range(4):
         sig[f"do{b}"] = Signal(vdd)
         sig[f"bl{b}"] = Signal()
@@ -75,6 +80,14 @@ def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(
         if not accepted:
             continue
         word = (cycle["row"], cycle["mux"])
+        # complement row from the clock fall, then the row from the window start, each after the latch and NAND
+        settle = predecode_by_cycle.get(index, predecode_ns) * NS
+        for row, when in ((cycle["row"] ^ 0b1111, rise - period / 2 + predecode_ns * NS),
+                          (cycle["row"], rise - pattern.SETUP_NS * NS + settle)):
+            for i in range(4):
+                sig[f"pa{i}"].step(when, vdd * (row & 3 == i), ramp=PREDECODE_RAMP)
+                sig[f"pb{i}"].step(when, vdd * (row >> 2 == i), ramp=PREDECODE_RAMP)
+        sig["dec_en"].pulse(rise + DEC_EN_DELAY, rise + 2.5 * NS, vdd)
         sig["pre"].pulse(rise + 0.1 * NS, rise + 3.8 * NS, 0.0)
         sig[f"wl{cycle['row']}"].pulse(rise + 0.45 * NS, rise + 3.0 * NS, vdd)
         sig[f"sel{cycle['mux']}"].pulse(rise + 0.3 * NS, rise + 3.4 * NS, vdd)
@@ -89,7 +102,7 @@ def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(
         value = cycle["expect"]
         if "destructive" in faults and reads.get(word, 0) >= 1:
             value ^= 0b1111
-        if "precal_write" in faults and word == tuple(pattern.PRECAL_WRITE_WORD) and word not in written:
+        if "precal_write" in faults and word == tuple(pattern.PRECAL_WORD) and word not in written:
             value ^= 0b1111
         reads[word] = reads.get(word, 0) + 1
         if index in dv_by_cycle or index in rec["opposite"]:

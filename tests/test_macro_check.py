@@ -32,6 +32,7 @@ def test_clean_record_has_known_figures(rec, clean):
     assert figures["sel_pre_gap_ns"] == pytest.approx(0.4, abs=0.01)
     assert figures["wl_pre_gap_ns"] == pytest.approx(0.8, abs=0.01)
     assert figures["pre_return_ns"] == pytest.approx(3.825, abs=0.005)
+    assert figures["predecode_margin_ns"] == pytest.approx(1.415, abs=0.01)
     assert figures["ripple_edges"] == 0
 
 
@@ -52,6 +53,8 @@ def test_destructive_read_is_an_error(rec):
 def test_accepted_precalibration_write_is_an_error(rec):
     figures, errors = macro_check.judge(synth.synthesize(rec, faults=["precal_write"]), rec, 1.8)
     assert figures["errors"] >= 1
+    check = next(c for c in rec["cycles"] if "precal_check" in c["tags"])
+    assert any(f"cycle {check['cycle']}:" in e for e in errors)
 
 
 def test_accepted_precalibration_read_is_an_error(rec):
@@ -95,6 +98,33 @@ def test_precharge_before_wordline_off_gives_negative_gap(rec, clean):
     vectors["wl3"] = late
     gaps = macro_check.timing_gaps(vectors, rec, 1.8)
     assert gaps["wl_pre_gap_ns"] < 0
+
+
+def test_predecode_margin_has_known_value(rec, clean):
+    # line 90% at 2 ns - 0.6 ns + 0.36 ns before the edge, dec_en 50% at 0.375 ns after it
+    assert macro_check.predecode_margins(clean, rec, 1.8) == pytest.approx(1.415, abs=0.01)
+
+
+def test_latest_predecode_line_is_taken_in_either_order(rec):
+    first, second = reads(rec)[4]["cycle"], reads(rec)[25]["cycle"]
+    for slow, fast in ((first, second), (second, first)):
+        vectors = synth.synthesize(rec, predecode_by_cycle={slow: 1.5, fast: 1.0})
+        assert macro_check.predecode_margins(vectors, rec, 1.8) == pytest.approx(0.515, abs=0.01)
+
+
+def test_predecode_line_settling_after_dec_en_gives_negative_margin(rec):
+    write = next(c for c in rec["cycles"] if c["kind"] == "W" and "precal" not in c["tags"])
+    vectors = synth.synthesize(rec, predecode_by_cycle={write["cycle"]: 2.6})
+    figures, _ = macro_check.judge(vectors, rec, 1.8)
+    assert figures["predecode_margin_ns"] == pytest.approx(-0.585, abs=0.01)
+
+
+def test_missing_predecode_vector_fails(rec, clean):
+    for name in ("pb2", "dec_en"):
+        vectors = dict(clean)
+        del vectors[name]
+        with pytest.raises(macro_check.CheckError):
+            macro_check.judge(vectors, rec, 1.8)
 
 
 def test_ripple_edges_on_sense_enable_are_counted(rec):
@@ -160,14 +190,59 @@ def test_crossings_direction_and_place():
 def test_pattern_keeps_its_properties():
     cycles = pattern.build()
     assert pattern.check_properties(cycles) == []
-    assert len(pattern.opposite_reads(cycles)) >= 2
+    assert {c.expect for c in pattern.opposite_reads(cycles)} == {0, pattern.ALL}
+    assert len(cycles) <= 140
 
 
-def test_pattern_without_reread_is_refused():
+def _supply_gap(cycles):
+    section = [c for c in cycles if "supply" in c.tags]
+    section[2].tags.remove("supply")
+
+
+def _reread_dropped(cycles):
+    # two neighbouring reads go, so the reads still alternate
+    first = next(i for i, c in enumerate(cycles) if c.kind == "R" and c.word == (1, 0))
+    del cycles[first + 2:first + 4]
+
+
+def _final_untagged(cycles):
+    next(c for c in cycles if c.word == (5, 0) and "final" in c.tags).tags.remove("final")
+
+
+def _opposite_untagged(cycles):
+    for c in cycles:
+        if "opposite" in c.tags and c.expect == pattern.ALL:
+            c.tags.remove("opposite")
+
+
+def _opposite_false(cycles):
+    next(c for c in cycles if c.kind == "R" and c.word == (3, 0)).tags.append("opposite")
+
+
+def _precal_written_first(cycles):
+    target = next(c for c in cycles if c.kind == "W" and "precal" in c.tags)
+    target.row, target.mux = pattern.MUX_ROW, 1
+
+
+def _complement_broken(cycles):
+    read = next(c for c in cycles if "final" in c.tags)
+    read.expect ^= 0b0001
+
+
+@pytest.mark.parametrize("breaker, problem", [
+    (_supply_gap, "supply section"),
+    (_reread_dropped, "single read"),
+    (_final_untagged, "final section"),
+    (_opposite_untagged, "no read of 1111"),
+    (_opposite_false, "tagged opposite"),
+    (_precal_written_first, "not read back before a write"),
+    (_complement_broken, "not complements"),
+])
+def test_pattern_with_a_broken_property_is_refused(breaker, problem):
     cycles = pattern.build()
-    first_write = next(i for i, c in enumerate(cycles) if c.kind == "W" and c.row == 3 and c.data == pattern.ALL)
-    del cycles[first_write - 2]
-    assert any("single read" in p or "complements" in p for p in pattern.check_properties(cycles))
+    breaker(cycles)
+    problems = pattern.check_properties(cycles)
+    assert any(problem in p for p in problems), problems
 
 
 def test_inputs_are_valid_only_in_their_window():
@@ -177,10 +252,11 @@ def test_inputs_are_valid_only_in_their_window():
     rise = pattern.rise_ns(write.cycle)
     times = np.array([t for t, _ in points]) + np.arange(len(points)) * 1e-9
     levels = np.array([v for _, v in points])
-    assert np.interp(rise - 0.5, times, levels) == 1
+    assert np.interp(rise - 1.95, times, levels) == 1
     assert np.interp(rise + 0.25, times, levels) == 1
     assert np.interp(rise + 2.0, times, levels) == 0
-    assert np.interp(rise - 1.5, times, levels) == 0
+    assert np.interp(rise - 2.15, times, levels) == 0
+    assert np.interp(rise - 5.0, times, levels) == 0
 
 
 def test_report_prints_figures_after_errors(capsys):
@@ -199,7 +275,7 @@ def test_input_edges_fall_only_in_the_window_edges_or_the_clock_fall():
                 edges.add(round(t0, 3))
     for c in cycles:
         rise = pattern.rise_ns(c.cycle)
-        edges -= {round(rise - 1.1, 3), round(rise + 0.3, 3), round(rise - 10.05, 3)}
+        edges -= {round(rise - 2.1, 3), round(rise + 0.3, 3), round(rise - 10.05, 3)}
     assert edges == set()
     # a pin changes its complement on the clock fall only when the coming word differs
     a2 = pattern.waveforms(cycles)["a2"]
