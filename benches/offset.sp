@@ -1,20 +1,25 @@
-offset of one bit slice before and after calibration
+offset of one sense amplifier before and after calibration
 .param ripple_mv=0
-.include $ROOT/spice/ikat_bit_slice.spice
 .include $ROOT/spice/ikat_cal_ctrl_xspice.spice
 
 * cycles: untrimmed ramp, calibration, trimmed ramp
-.param period=20n nuntrimmed=10 ncal=26 ntrimmed=16
-.param tu0={period} tu1={(nuntrimmed+1)*period}
+.param period=20n nuntrimmed=8 ncal=20 ntrimmed=18
+.param tu1={(nuntrimmed+1)*period}
 .param tt0={(nuntrimmed+ncal+1)*period} tt1={(nuntrimmed+ncal+ntrimmed+1)*period}
-.param tstop={tt1+period}
+.param tstop={tt1+1n}
 
-* ramp spans in volts of differential, scaled by the injection gain
-.param spanu=0.025 spant=0.01 gain=40 rinj=1meg
+* ramp spans in volts of differential, scaled by the injection gain; each cycle holds one level,
+* changed on the falling clock edge so that it adds no breakpoint of its own
+* the gain rises with the supply, because sae follows the release of the precharge sooner; at
+* ff_85C_1v98 the differential also sits about 1.5 mV below zero with no injection, which 80 covers
+.param spanu=0.025 spant=0.01 rinj=1meg
+.param gain={vdd < 1.7 ? 40 : (vdd < 1.9 ? 54 : 80)}
 
 * supply ripple, one edge centred on the controller's sample after the third firing of the first trial
-.param tsample={tu1+6*period} thalf=71.4286n
-.param tripple={tsample-0.5n-2*thalf*floor((tsample-0.5n)/(2*thalf))}
+.param tsample={tu1+3*period} thalf=71.4286n
+.param tedge={tsample-0.5n-2*thalf*floor((tsample-0.5n)/(2*thalf))}
+* without ripple the edges are moved past the end, where they set no breakpoints
+.param tripple={ripple_mv > 0 ? tedge : 2*tstop}
 vsupply vsup 0 {vdd}
 vripple vrip vsup pulse({-ripple_mv/2000} {ripple_mv/2000} {tripple} 1n 1n {thalf-1n} {2*thalf})
 rsupply vrip vdd 2
@@ -22,13 +27,24 @@ rsupply vrip vdd 2
 * bench supply for drivers and the controller
 vbench vbench 0 {vdd}
 
+* breakpoints every 50 ps from just before sae until the latch has decided, so that the decision is
+* taken with small steps; the window follows sae by supply (1.62, 1.8 and 1.98 V), and the source drives
+* nothing but its own resistor
+.param window={vdd < 1.7 ? 1.05n : (vdd < 1.9 ? 0.8n : 0.7n)}
+vmark mark 0 pwl(0 0 {window} 0 {window+50p} 1 {window+100p} 0 {window+150p} 1 {window+200p} 0
++ {window+250p} 1 {window+300p} 0 {window+350p} 1 {window+400p} 0 {window+450p} 1 {window+500p} 0
++ {window+550p} 1 {window+600p} 0 {period} 0) r=0 td={period/2}
+rmark mark 0 1k
+
 * clock and reset through 100 ohm
+* reset is released two cycles before the end of the untrimmed ramp, so that cal rises at its end;
+* the trim code stays at mid-scale while the controller synchronises the release
 vclk clki 0 pulse(0 {vdd} {period/2} 80p 80p {period/2-80p} {period})
 rclk clki clk 100
-vrst rsti 0 pwl(0 0 {tu1+3n} 0 {tu1+3.08n} {vdd})
+vrst rsti 0 pwl(0 0 {tu1-3*period+3n} 0 {tu1-3*period+3.08n} {vdd})
 rrst rsti rst_n 100
 
-* the timing block sees cal_done forced high during the untrimmed ramp, with the controller held in reset
+* the timing block sees cal_done forced high during the untrimmed ramp
 vforce forcei 0 pwl(0 {vdd} {tu1} {vdd} {tu1+80p} 0)
 rforce forcei force 100
 xforce cal_done force 0 0 vbench vbench ready sky130_fd_sc_hd__or2_1
@@ -46,8 +62,25 @@ vwl wli 0 0
 rwl wli wloff 100
 
 xtiming clk a0 a1 we cal ready pre dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing
-xslice wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ pre sel0 sel1 sel2 sel3 d wd_en sae cal trim0 trim1 trim2 trim3 out vdd 0 ikat_bit_slice
+
+* sensed column with its amplifier and write driver
+xsense wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
++ pre sel0 dl dlb d wd_en sae cal trim0 trim1 trim2 trim3 out vdd 0 ikat_column_sense
+
+* the other three columns of the bit load the data lines through their off mux legs only, so each
+* keeps its precharge, its leg and its bitline wire, and its sixteen cells are left out
+xprecharge1 bl1 blb1 pre 0 ikat_precharge
+xmux1 bl1 blb1 dl dlb sel1 0 ikat_mux_leg
+cbl1 bl1 0 12f
+cblb1 blb1 0 12f
+xprecharge2 bl2 blb2 pre 0 ikat_precharge
+xmux2 bl2 blb2 dl dlb sel2 0 ikat_mux_leg
+cbl2 bl2 0 12f
+cblb2 blb2 0 12f
+xprecharge3 bl3 blb3 pre 0 ikat_precharge
+xmux3 bl3 blb3 dl dlb sel3 0 ikat_mux_leg
+cbl3 bl3 0 12f
+cblb3 blb3 0 12f
 
 * controller, the other three decisions held low
 vdec decl 0 0
@@ -55,47 +88,57 @@ xcontrol clk rst_n out decl decl decl trim0 trim1 trim2 trim3 trim4 trim5 trim6 
 + trim12 trim13 trim14 trim15 cal cal_done vbench 0 ikat_cal_ctrl_xspice
 
 * injection onto the selected bitlines through 1 Mohm, the lower line left at ground
-.param tuz={(tu0+tu1)/2} ttz={(tt0+tt1)/2}
-vinjt injt 0 pwl(0 0 {tuz} 0 {tu1} {spanu*gain} {tu1+1n} 0 {ttz} 0 {tt1} {spant*gain} {tt1+1n} 0)
-vinjb injb 0 pwl(0 0 {tu0-1n} 0 {tu0} {spanu*gain} {tuz} 0 {tt0-1n} 0 {tt0} {spant*gain} {ttz} 0)
-rinjt injt xslice.xsense.xcolumn.bl {rinj}
-rinjb injb xslice.xsense.xcolumn.blb {rinj}
+vinjt injt 0 pwl(0 0 {5*period} 0 {5*period+80p} {0.1*spanu*gain} {6*period} {0.1*spanu*gain}
++ {6*period+80p} {0.3*spanu*gain} {7*period} {0.3*spanu*gain} {7*period+80p} {0.6*spanu*gain}
++ {8*period} {0.6*spanu*gain} {8*period+80p} {0.9*spanu*gain} {9*period} {0.9*spanu*gain} {9*period+80p} 0
++ {38*period} 0 {38*period+80p} {0.0625*spant*gain} {39*period} {0.0625*spant*gain}
++ {39*period+80p} {0.1875*spant*gain} {40*period} {0.1875*spant*gain} {40*period+80p} {0.3125*spant*gain}
++ {41*period} {0.3125*spant*gain} {41*period+80p} {0.4375*spant*gain} {42*period} {0.4375*spant*gain}
++ {42*period+80p} {0.5625*spant*gain} {43*period} {0.5625*spant*gain} {43*period+80p} {0.6875*spant*gain}
++ {44*period} {0.6875*spant*gain} {44*period+80p} {0.8125*spant*gain} {45*period} {0.8125*spant*gain}
++ {45*period+80p} {0.9375*spant*gain} {46*period} {0.9375*spant*gain} {46*period+80p} {2*spant*gain})
+vinjb injb 0 pwl(0 0 {period} 0 {period+80p} {0.9*spanu*gain} {2*period} {0.9*spanu*gain}
++ {2*period+80p} {0.6*spanu*gain} {3*period} {0.6*spanu*gain} {3*period+80p} {0.3*spanu*gain}
++ {4*period} {0.3*spanu*gain} {4*period+80p} {0.1*spanu*gain} {5*period} {0.1*spanu*gain} {5*period+80p} 0
++ {29*period} 0 {29*period+80p} {2*spant*gain} {30*period} {2*spant*gain}
++ {30*period+80p} {0.9375*spant*gain} {31*period} {0.9375*spant*gain} {31*period+80p} {0.8125*spant*gain}
++ {32*period} {0.8125*spant*gain} {32*period+80p} {0.6875*spant*gain} {33*period} {0.6875*spant*gain}
++ {33*period+80p} {0.5625*spant*gain} {34*period} {0.5625*spant*gain} {34*period+80p} {0.4375*spant*gain}
++ {35*period} {0.4375*spant*gain} {35*period+80p} {0.3125*spant*gain} {36*period} {0.3125*spant*gain}
++ {36*period+80p} {0.1875*spant*gain} {37*period} {0.1875*spant*gain} {37*period+80p} {0.0625*spant*gain}
++ {38*period} {0.0625*spant*gain} {38*period+80p} 0)
+rinjt injt xsense.xcolumn.bl {rinj}
+rinjb injb xsense.xcolumn.blb {rinj}
 
 * cell states, alternate rows opposite
-.ic v(xslice.xsense.xcolumn.x0.q)={vdd} v(xslice.xsense.xcolumn.x0.qb)={0} v(xslice.xsense.xcolumn.x1.q)={0} v(xslice.xsense.xcolumn.x1.qb)={vdd} v(xslice.xsense.xcolumn.x2.q)={vdd} v(xslice.xsense.xcolumn.x2.qb)={0} v(xslice.xsense.xcolumn.x3.q)={0} v(xslice.xsense.xcolumn.x3.qb)={vdd}
-.ic v(xslice.xsense.xcolumn.x4.q)={vdd} v(xslice.xsense.xcolumn.x4.qb)={0} v(xslice.xsense.xcolumn.x5.q)={0} v(xslice.xsense.xcolumn.x5.qb)={vdd} v(xslice.xsense.xcolumn.x6.q)={vdd} v(xslice.xsense.xcolumn.x6.qb)={0} v(xslice.xsense.xcolumn.x7.q)={0} v(xslice.xsense.xcolumn.x7.qb)={vdd}
-.ic v(xslice.xsense.xcolumn.x8.q)={vdd} v(xslice.xsense.xcolumn.x8.qb)={0} v(xslice.xsense.xcolumn.x9.q)={0} v(xslice.xsense.xcolumn.x9.qb)={vdd} v(xslice.xsense.xcolumn.x10.q)={vdd} v(xslice.xsense.xcolumn.x10.qb)={0} v(xslice.xsense.xcolumn.x11.q)={0} v(xslice.xsense.xcolumn.x11.qb)={vdd}
-.ic v(xslice.xsense.xcolumn.x12.q)={vdd} v(xslice.xsense.xcolumn.x12.qb)={0} v(xslice.xsense.xcolumn.x13.q)={0} v(xslice.xsense.xcolumn.x13.qb)={vdd} v(xslice.xsense.xcolumn.x14.q)={vdd} v(xslice.xsense.xcolumn.x14.qb)={0} v(xslice.xsense.xcolumn.x15.q)={0} v(xslice.xsense.xcolumn.x15.qb)={vdd}
-.ic v(xslice.xcol1.x0.q)={vdd} v(xslice.xcol1.x0.qb)={0} v(xslice.xcol1.x1.q)={0} v(xslice.xcol1.x1.qb)={vdd} v(xslice.xcol1.x2.q)={vdd} v(xslice.xcol1.x2.qb)={0} v(xslice.xcol1.x3.q)={0} v(xslice.xcol1.x3.qb)={vdd}
-.ic v(xslice.xcol1.x4.q)={vdd} v(xslice.xcol1.x4.qb)={0} v(xslice.xcol1.x5.q)={0} v(xslice.xcol1.x5.qb)={vdd} v(xslice.xcol1.x6.q)={vdd} v(xslice.xcol1.x6.qb)={0} v(xslice.xcol1.x7.q)={0} v(xslice.xcol1.x7.qb)={vdd}
-.ic v(xslice.xcol1.x8.q)={vdd} v(xslice.xcol1.x8.qb)={0} v(xslice.xcol1.x9.q)={0} v(xslice.xcol1.x9.qb)={vdd} v(xslice.xcol1.x10.q)={vdd} v(xslice.xcol1.x10.qb)={0} v(xslice.xcol1.x11.q)={0} v(xslice.xcol1.x11.qb)={vdd}
-.ic v(xslice.xcol1.x12.q)={vdd} v(xslice.xcol1.x12.qb)={0} v(xslice.xcol1.x13.q)={0} v(xslice.xcol1.x13.qb)={vdd} v(xslice.xcol1.x14.q)={vdd} v(xslice.xcol1.x14.qb)={0} v(xslice.xcol1.x15.q)={0} v(xslice.xcol1.x15.qb)={vdd}
-.ic v(xslice.xcol2.x0.q)={vdd} v(xslice.xcol2.x0.qb)={0} v(xslice.xcol2.x1.q)={0} v(xslice.xcol2.x1.qb)={vdd} v(xslice.xcol2.x2.q)={vdd} v(xslice.xcol2.x2.qb)={0} v(xslice.xcol2.x3.q)={0} v(xslice.xcol2.x3.qb)={vdd}
-.ic v(xslice.xcol2.x4.q)={vdd} v(xslice.xcol2.x4.qb)={0} v(xslice.xcol2.x5.q)={0} v(xslice.xcol2.x5.qb)={vdd} v(xslice.xcol2.x6.q)={vdd} v(xslice.xcol2.x6.qb)={0} v(xslice.xcol2.x7.q)={0} v(xslice.xcol2.x7.qb)={vdd}
-.ic v(xslice.xcol2.x8.q)={vdd} v(xslice.xcol2.x8.qb)={0} v(xslice.xcol2.x9.q)={0} v(xslice.xcol2.x9.qb)={vdd} v(xslice.xcol2.x10.q)={vdd} v(xslice.xcol2.x10.qb)={0} v(xslice.xcol2.x11.q)={0} v(xslice.xcol2.x11.qb)={vdd}
-.ic v(xslice.xcol2.x12.q)={vdd} v(xslice.xcol2.x12.qb)={0} v(xslice.xcol2.x13.q)={0} v(xslice.xcol2.x13.qb)={vdd} v(xslice.xcol2.x14.q)={vdd} v(xslice.xcol2.x14.qb)={0} v(xslice.xcol2.x15.q)={0} v(xslice.xcol2.x15.qb)={vdd}
-.ic v(xslice.xcol3.x0.q)={vdd} v(xslice.xcol3.x0.qb)={0} v(xslice.xcol3.x1.q)={0} v(xslice.xcol3.x1.qb)={vdd} v(xslice.xcol3.x2.q)={vdd} v(xslice.xcol3.x2.qb)={0} v(xslice.xcol3.x3.q)={0} v(xslice.xcol3.x3.qb)={vdd}
-.ic v(xslice.xcol3.x4.q)={vdd} v(xslice.xcol3.x4.qb)={0} v(xslice.xcol3.x5.q)={0} v(xslice.xcol3.x5.qb)={vdd} v(xslice.xcol3.x6.q)={vdd} v(xslice.xcol3.x6.qb)={0} v(xslice.xcol3.x7.q)={0} v(xslice.xcol3.x7.qb)={vdd}
-.ic v(xslice.xcol3.x8.q)={vdd} v(xslice.xcol3.x8.qb)={0} v(xslice.xcol3.x9.q)={0} v(xslice.xcol3.x9.qb)={vdd} v(xslice.xcol3.x10.q)={vdd} v(xslice.xcol3.x10.qb)={0} v(xslice.xcol3.x11.q)={0} v(xslice.xcol3.x11.qb)={vdd}
-.ic v(xslice.xcol3.x12.q)={vdd} v(xslice.xcol3.x12.qb)={0} v(xslice.xcol3.x13.q)={0} v(xslice.xcol3.x13.qb)={vdd} v(xslice.xcol3.x14.q)={vdd} v(xslice.xcol3.x14.qb)={0} v(xslice.xcol3.x15.q)={0} v(xslice.xcol3.x15.qb)={vdd}
+.ic v(xsense.xcolumn.x0.q)={vdd} v(xsense.xcolumn.x0.qb)={0} v(xsense.xcolumn.x1.q)={0} v(xsense.xcolumn.x1.qb)={vdd}
+.ic v(xsense.xcolumn.x2.q)={vdd} v(xsense.xcolumn.x2.qb)={0} v(xsense.xcolumn.x3.q)={0} v(xsense.xcolumn.x3.qb)={vdd}
+.ic v(xsense.xcolumn.x4.q)={vdd} v(xsense.xcolumn.x4.qb)={0} v(xsense.xcolumn.x5.q)={0} v(xsense.xcolumn.x5.qb)={vdd}
+.ic v(xsense.xcolumn.x6.q)={vdd} v(xsense.xcolumn.x6.qb)={0} v(xsense.xcolumn.x7.q)={0} v(xsense.xcolumn.x7.qb)={vdd}
+.ic v(xsense.xcolumn.x8.q)={vdd} v(xsense.xcolumn.x8.qb)={0} v(xsense.xcolumn.x9.q)={0} v(xsense.xcolumn.x9.qb)={vdd}
+.ic v(xsense.xcolumn.x10.q)={vdd} v(xsense.xcolumn.x10.qb)={0} v(xsense.xcolumn.x11.q)={0} v(xsense.xcolumn.x11.qb)={vdd}
+.ic v(xsense.xcolumn.x12.q)={vdd} v(xsense.xcolumn.x12.qb)={0} v(xsense.xcolumn.x13.q)={0} v(xsense.xcolumn.x13.qb)={vdd}
+.ic v(xsense.xcolumn.x14.q)={vdd} v(xsense.xcolumn.x14.qb)={0} v(xsense.xcolumn.x15.q)={0} v(xsense.xcolumn.x15.qb)={vdd}
 
-.options xtrtol=7
-.tran 1n {tstop}
-.save v(sae) v(pre) v(out) v(clk) v(cal) v(cal_done) v(vbench) v(vrip) v(vsup)
-+ v(xslice.xsense.xcolumn.bl) v(xslice.xsense.xcolumn.blb) v(trim0) v(trim1) v(trim2) v(trim3)
+* device bypass moved the trip points while the latch decided over 0.1 ns steps; with the window
+* of breakpoints above it moved offset_mv by 0.006 mV (tt_25C_1v80, seed 2)
+.options xtrtol=7 bypass=1
+.tran 50p {tstop} 0 1n
+.save v(sae) v(out) v(cal) v(cal_done) v(vbench) v(vrip) v(vsup)
++ v(xsense.xcolumn.bl) v(xsense.xcolumn.blb) v(trim0) v(trim1) v(trim2) v(trim3)
 
 .control
 set num_threads=1
 run
-let vd = v(xslice.xsense.xcolumn.bl) - v(xslice.xsense.xcolumn.blb)
+let vd = v(xsense.xcolumn.bl) - v(xsense.xcolumn.blb)
 let level = v(vrip) - v(vsup)
 meas tran vbus find v(vbench) at=1n
 meas tran ripple max level
 let half = vbus/2
 let tclk = 20e-9
-let nu = 10
-let nc = 26
-let nt = 16
+let nu = 8
+let nc = 20
+let nt = 18
 
 * trip points, each supply level on its own
 let trip = vector(4)
@@ -173,7 +216,8 @@ while phase lt 2
   let phase = phase + 1
 end
 
-* a trip outside a ramp is reported at its end, which lies beyond the limit for the trimmed ramp
+* a trip outside a ramp is reported at its end; the trimmed ramp ends with one coarse level on each side,
+* so a residual beyond its fine range is reported above the limit
 let untrimmed = max(abs(trip[0]), abs(trip[1]))*1000
 let residual = max(abs(trip[2]), abs(trip[3]))*1000
 echo "untrimmed_mv = $&untrimmed"
@@ -191,7 +235,7 @@ echo "trimmed_low_mv = $&tlow"
 echo "trip_flags = $&fu $&ft"
 
 * code of the sensed column and the step it implies
-let tend = tclk*(nu + nc + 1)
+let tend = tclk*(nu + nc + 1) + 5e-9
 meas tran c0 find v(trim0) at=$&tend
 meas tran c1 find v(trim1) at=$&tend
 meas tran c2 find v(trim2) at=$&tend
@@ -208,8 +252,8 @@ end
 
 * controller's sample margin: each falling edge of calibration to the next change of out
 let margin = 1
-let k = nu + 2
-while k lt nu + nc
+let k = nu + 1
+while k le nu + nc + 1
   let tsam = tclk*k
   let tnext = tclk*(k + 1)
   meas tran now find v(out) at=$&tsam
@@ -231,9 +275,9 @@ end
 if ripple gt 1e-3
   let hitsae = 0
   let hitsample = 0
-  let tsample = tclk*(nu + 7)
+  let tsample = tclk*(nu + 4)
   let tedge = tsample - 142.8572e-9*floor((tsample - 0.5e-9)/142.8572e-9)
-  let tlast = tclk*(nu + nc + nt)
+  let tlast = tclk*(nu + nc + nt + 1)
   let te = tedge
   while te lt tlast
     let k = floor(te/tclk)
