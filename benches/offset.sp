@@ -1,6 +1,6 @@
 offset of one sense amplifier before and after calibration
 .param ripple_mv=0
-.include $ROOT/spice/ikat_cal_ctrl_xspice.spice
+.include $ROOT/spice/ikat_cal_ctrl_xspice_slice.spice
 
 * cycles: untrimmed ramp, calibration, trimmed ramp
 .param period=20n nuntrimmed=8 ncal=20 ntrimmed=18
@@ -26,15 +26,6 @@ rsupply vrip vdd 2
 
 * bench supply for drivers and the controller
 vbench vbench 0 {vdd}
-
-* breakpoints every 50 ps from just before sae until the latch has decided, so that the decision is
-* taken with small steps; the window follows sae by supply (1.62, 1.8 and 1.98 V), and the source drives
-* nothing but its own resistor
-.param window={vdd < 1.7 ? 1.05n : (vdd < 1.9 ? 0.8n : 0.7n)}
-vmark mark 0 pwl(0 0 {window} 0 {window+50p} 1 {window+100p} 0 {window+150p} 1 {window+200p} 0
-+ {window+250p} 1 {window+300p} 0 {window+350p} 1 {window+400p} 0 {window+450p} 1 {window+500p} 0
-+ {window+550p} 1 {window+600p} 0 {period} 0) r=0 td={period/2}
-rmark mark 0 1k
 
 * clock and reset through 100 ohm
 * reset is released two cycles before the end of the untrimmed ramp, so that cal rises at its end;
@@ -84,8 +75,7 @@ cblb3 blb3 0 12f
 
 * controller, the other three decisions held low
 vdec decl 0 0
-xcontrol clk rst_n out decl decl decl trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
-+ trim12 trim13 trim14 trim15 cal cal_done vbench 0 ikat_cal_ctrl_xspice
+xcontrol clk rst_n out decl decl decl trim0 trim1 trim2 trim3 cal cal_done vbench 0 ikat_cal_ctrl_xspice_slice
 
 * injection onto the selected bitlines through 1 Mohm, the lower line left at ground
 vinjt injt 0 pwl(0 0 {5*period} 0 {5*period+80p} {0.1*spanu*gain} {6*period} {0.1*spanu*gain}
@@ -120,9 +110,10 @@ rinjb injb xsense.xcolumn.blb {rinj}
 .ic v(xsense.xcolumn.x12.q)={vdd} v(xsense.xcolumn.x12.qb)={0} v(xsense.xcolumn.x13.q)={0} v(xsense.xcolumn.x13.qb)={vdd}
 .ic v(xsense.xcolumn.x14.q)={vdd} v(xsense.xcolumn.x14.qb)={0} v(xsense.xcolumn.x15.q)={0} v(xsense.xcolumn.x15.qb)={vdd}
 
-* device bypass moved the trip points while the latch decided over 0.1 ns steps; with the window
-* of breakpoints above it moved offset_mv by 0.006 mV (tt_25C_1v80, seed 2)
-.options xtrtol=7 bypass=1
+* the latch nodes hold less charge than the default tolerance of 1e-14 C, so the latch decided across
+* 0.1 ns steps and offset_mv moved by up to 2.7 mV. At 1e-15 it stays within 0.1 mV of a run at
+* reltol = 1e-4 (tt_25C_1v80 and ss_0C_1v62, seeds 1 and 2), while 3e-15 was one ramp level off.
+.options xtrtol=7 bypass=1 chgtol=1e-15
 .tran 50p {tstop} 0 1n
 .save v(sae) v(out) v(cal) v(cal_done) v(vbench) v(vrip) v(vsup)
 + v(xsense.xcolumn.bl) v(xsense.xcolumn.blb) v(trim0) v(trim1) v(trim2) v(trim3)
