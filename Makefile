@@ -55,8 +55,10 @@ bench: all
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+	@echo "== $$(date -u '+%Y-%m-%d %H:%M:%S') unit tests passed"
 
 signoff: all
+	@echo "== $$(date -u '+%Y-%m-%d %H:%M:%S') signoff run starts"
 	signoff run signoff/ikat.toml
 
 test: pytest signoff

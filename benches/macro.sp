@@ -48,8 +48,8 @@ cload3 do3 0 20f
 * amplifier reset, and a do latch lost its state by it (doc/notes.md), which reltol 2e-3 did not in the same run;
 * bypass=1 reuses a device's last evaluation while its terminal voltages stay within the tolerances, which
 * halves the time an iteration takes with most of the array idle (not used by the offset bench, doc/notes.md)
-.option klu xtrtol=7 reltol=2e-3 vntol=1e-5 bypass=1
-.tran 20p {t_stop} 0 2n
+.option klu xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-9 bypass=1
+.tran 20p {t_stop} 0 1n
 
 .control
 set num_threads=1

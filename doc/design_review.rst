@@ -107,12 +107,45 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - CI time
      - Budgets raised, and the CPU time of each bench recorded.
      - cpu_s printed by the macro bench; README, bench times
-   * - S1
+   * - R14
      - Inputs may change 0.3 ns after the rising edge. If the input latches close after dec_en fires, a late
-       address reaches the dynamic AND gates during evaluation and a second wordline rises. A bench that holds
-       its inputs for the whole cycle cannot show this.
+       address reaches the dynamic AND gates while they evaluate and a second wordline rises. A bench that
+       holds its inputs for the whole cycle passes with any setup and hold.
+     - a write corrupts a second row
+     - The input latches are clocked by the clk pin itself, ahead of the clock inverter that leads to dec_en,
+       so they close first at every corner. The macro bench
+       drives a, di and we valid only inside the setup and hold window and their complements outside it, at
+       every corner.
+     - macro.errors at every corner; pytest test_inputs_are_valid_only_in_their_window and
+       test_input_edges_fall_only_in_the_window_edges_or_the_clock_fall
+   * - R15
+     - A transient whose first field is 10 ps forces 10 ps steps, no bench was timed before the whole CI, and
+       a machine of 2 cores doubles the wall time, so CI ran past 120 minutes and nothing landed.
+     - nothing lands
+     - Every transient sets a maximum step near 1 ns (hold steps at up to 10 ns), each bench is timed at
+       ss_0C_1v62 before the whole CI, and each [[bench]] sets minutes to about three times its run.
+     - the CPU table of the README (one run of each bench at ss_0C_1v62, counted with the run count of
+       signoff/ikat.toml); ci_time in signoff/pending while the macro bench is over its budget
+   * - R16
+     - Through a kit latch, a predecode NAND and a line driver a predecode line settles up to 1.5 ns after its
+       input at ss. With 1 ns of setup it is still falling when dec_en fires, so an AND evaluates with both
+       inputs high.
+     - a write corrupts a second row at ss
+     - Setup is 2 ns. The macro bench prints the margin from the last predecode line settling to dec_en,
+       because a partial glitch can pass the pattern.
+     - macro.predecode_margin_ns at every corner; pytest test_predecode_margin_has_known_value,
+       test_latest_predecode_line_is_taken_in_either_order,
+       test_predecode_line_settling_after_dec_en_gives_negative_margin
+   * - R17
+     - A fault in a block moves the model's parameters and the transistors together, so model_agreement
+       cannot catch the circuit fault that must move a figure of the model.
+     - a planted fault with no row to catch it
+     - A row of the project's own on the model's read access at ss_0C_1v62 alone.
+     - not built yet; listed in signoff/pending (model, fault_circuit_model)
+   * - S1
+     - The stated setup and hold window was never exercised (second reading of the plan, case 1). Inputs may
+       change 0.3 ns after the edge, and a bench that holds them all cycle passes with any setup or hold.
      - breaks pattern with a second row written
-     - The macro bench drives a, di and we valid only from 1 ns before each rising edge to 0.3 ns after it,
-       and their complements at all other times, at every corner. The input latches close from the clock
-       through fewer stages than dec_en.
-     - macro.errors at every corner; pytest test_inputs_are_valid_only_in_their_window
+     - As R14, with the 2 ns setup of R16. The complement of the coming word is applied on the clock's
+       falling edge, so the window adds no time-step event of its own.
+     - as R14 and R16

@@ -42,7 +42,7 @@ def inline(text):
     return "\n".join(lines)
 
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset skywaterpdk\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset skywaterpdk\nset norefvalue\n"
 
 
 def run_ngspice(deck_text, folder):

@@ -185,11 +185,31 @@ ss_0C_1v62. The same run shows the delay line's inner nodes (xtiming.dla1m to dl
 as the long-channel inverters release their channel charge into them, down to the drain junction's clamp. Not
 fixed: the cause is not found; the ss rows of the macro bench stay pending.
 
-**The offset bench's untrimmed figure follows the time step (session 3, open).** On the offset deck at
-tt_25C_1v80, sample 1, a maximum step of 4 ns or 10 ns in place of ngspice's default of 1 ns moved
-untrimmed_mv from 6.18 to 3.13 mV and step_mv from 4.62 to 1.57 mV, while offset_mv stayed at 1.56 mV and the
-sample margin at 11.50 ns. untrimmed_mv and step_mv are reported, not judged; their ramps are resolved only to
-2.5 mV (untrimmed) and 0.6 mV (trimmed) a cycle. Not fixed.
+**The offset bench's untrimmed figure follows the time step (session 3, fixed in session 4).** On the offset
+deck at tt_25C_1v80, sample 1, a maximum step of 4 ns or 10 ns in place of 1 ns moved untrimmed_mv from 6.18 to
+3.13 mV while offset_mv stayed at 1.56 mV. Cause: the latch decided across time steps of about 0.1 ns, because
+its nodes hold less charge than ngspice's default charge tolerance (1e-14 C), so their truncation error did
+not limit the step. Trip points then moved by 1 to 3 mV with any numerical change (device bypass, time step,
+reltol), and one trim code came out wrong at ss_0C_1v62. Fix: the offset bench sets chgtol = 1e-15. Against a
+reltol = 1e-4 run on samples 1 and 2 at tt_25C_1v80 and ss_0C_1v62, offset_mv then agrees within 0.09 mV and
+every code matches (chgtol = 3e-15, trtol = 1 and trtol = 14 with chgtol = 5e-16 each moved a decision). The
+cost is about twice the time points.
+
+**Offset bench over its CPU budget (session 4, open).** The bench now simulates ikat_column_sense with only the
+mux legs, precharge and bitline wire of the other three columns, runs 47 cycles in place of 54 (reset released
+so that cal rises at the end of the untrimmed ramp, eight untrimmed levels), and drives its controller through
+a one-slice wrapper (ikat_cal_ctrl_xspice_slice) that buffers only the four trim bits in use. The smaller
+circuit halved the time of a Newton iteration, and the wrapper saved about a quarter of the run. With
+chgtol = 1e-15 a sample still takes 43 to 44 CPU seconds at tt_25C_1v80 and ss_0C_1v62 (six runs sharing the
+machine), against a budget of 20 s.
+
+**Trimmed ramp shorter than the limit (session 4, fixed).** With one injection gain at every supply, the
+trimmed ramp reached only -7.0 to +6.4 mV at tt_25C_1v80 and -6.5 to +3.6 mV at ff_85C_1v98, so a residual
+beyond it would have been reported under 8 mV. Fix: the gain follows the supply, and one coarse level is added
+at each end of the ramp.
+
+**First decision after the operating point.** Without a lead cycle, the first untrimmed decision at
+tt_25C_1v80 came out 1 at -15.9 mV. The bench keeps one idle cycle before its ramp.
 
 **XSPICE devices cut trtol to 1.** With the controller in d_cosim, ngspice reduces trtol from 7 to 1 for the
 whole circuit, which doubled the time points of the macro bench (2065 against 967 in the first 100 ns at
@@ -238,3 +258,32 @@ before the first time point of every macro run.
 
 **`ln` as a name.** ngspice treats `ln` as its logarithm function, so a parameter or node named `ln` breaks the
 expression that uses it.
+
+**Macro pattern shortened (session 4).** The pattern went from 181 to 122 cycles (25 of reset and calibration
+and 97 accesses) with every property kept, and check_properties was made stricter: a word may not be
+rewritten before its last write was read back, the final reads follow the last write of the whole pattern,
+each polarity's write must flip the word, and a read tagged opposite must see fifteen opposite cells. The
+pre-calibration write and read both aim at word (0, 0), so when both were wrongly accepted do would not move
+in the read, but the write is still caught by the first read of that word after calibration.
+
+**Where a slow-corner cycle spends its time (session 4, open).** All nodes were saved over two writes at
+545 to 595 ns of the macro deck at ss_0C_1v62 and at tt_25C_1v80 (scratch decks, the bench's options). The write
+at 550 ns took 460 time points at ss_0C_1v62 and 120 at tt_25C_1v80. From 1.5 to 3 ns after the edge, while the
+written cells had already flipped and every node settled slowly, ss_0C_1v62 stepped in a fixed cycle of 2.0,
+4.0 and 7.9 ps, and most nodes carried a period-three sawtooth of 1 to 13 mV in step with it. The largest
+sawtooth sat on the delay line of ikat_timing (dla2, dla2m, dla3m), whose middle node was pushed to -0.43 V by
+the long-channel inverter's gate coupling as the edge ran down the line, and then on the write drivers'
+inner nodes and the decoder's evaluation nodes. A scratch run with 10 fF on each of the seventeen middle
+nodes of the delay line took more iterations, not fewer (107335 against 65722 to 600 ns), but it also moved
+every delay, so it does not settle the question. Options tried over the same 600 ns (iterations, transient
+CPU seconds): the bench's settings 65722, 291 s; trtol = 14, 54585, 246 s; chgtol = 1e-13, 49860, 208 s; gear
+with trtol = 14, 90341, 363 s. The two faster settings loosen the time step over the delay line, whose falling
+edges already scatter by the charge tolerance, so the bench keeps its settings. Not fixed.
+
+**Macro bench over its CPU budget (session 4, open).** Per Newton iteration the macro costs about 6.5 ms at
+ss_0C_1v62 (12715 equations, load 72 % of it), because every kit MOSFET carries its body-resistor network and
+source and drain resistances as internal nodes. Model expansion and the operating point take about 80 s of
+each run. With the shorter pattern, a 1 ns maximum step, vntol = 1e-4 and abstol = 1e-9, a whole run took
+1494 CPU seconds at tt_25C_1v80 (0 errors, seven other simulations on the machine). The run at ss_0C_1v62 takes
+about 45 CPU minutes, against a budget of 8. The bench's time-out of 40 minutes keeps CI inside its limit, so
+the runs at ss_0C_1v62 time out in CI and their rows stay pending.
