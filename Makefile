@@ -4,7 +4,7 @@ COSIM_DIR := build/cosim
 CORNER ?= tt_25C_1v80
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim netlists stimulus macro offset hold bench test pytest signoff clean
+.PHONY: all setup cosim netlists stimulus macro offset hold bench plot test pytest signoff clean
 
 all: setup cosim netlists stimulus
 
@@ -52,6 +52,11 @@ hold: all
 # one design bench at one corner, e.g. make bench BENCH=cell_read CORNER=sf_0C_1v62
 bench: all
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) -j 1 --out build/design/$(BENCH).$(CORNER)
+
+# datasheet plot of one read from a macro record, e.g. make plot RAW=build/.../macro.raw CYCLE=32
+plot: setup
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m ikat.plot $(RAW) $(CYCLE) doc/read_tt.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -43,11 +43,10 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - Self-timed wordline pulse in ikat_timing. The wordline falls first, then sel and wd_en, then the
        precharge returns.
      - macro.wl_sel_gap_ns, macro.sel_pre_gap_ns and macro.wl_pre_gap_ns at every corner, printed beside the
-       rows; ``timing`` bench. The negative gaps of the CI run of commit 64801ab (down to -0.51 ns in writes)
-       came from the bench's loose tolerance (doc/notes.md, 'Self-timed falling edges scatter'); at reltol =
-       2e-3 the smallest wl_pre_gap_ns is 0.67 to 1.67 ns at tt_25C_1v80, ff_85C_1v98, fs_85C_1v98 and
-       sf_0C_1v62 (signoff run in a clean clone of commit 75621eb). Not yet measured at ss_0C_1v62; listed in
-       signoff/pending as wordline_precharge_gap.
+       rows; ``timing`` bench. The earlier negative gaps in writes came from a loose reltol (doc/notes.md,
+       'Self-timed falling edges scatter'). At the bench's present settings wl_pre_gap_ns is 1.03 ns at
+       tt_25C_1v80 and 1.66 ns at ss_0C_1v62 (signoff sim, schematic). The runs at ss_0C_1v62 stop at the
+       bench's time-out in CI, so the gap stays in signoff/pending as wordline_precharge_gap.
    * - R5
      - A pattern that reads each row once, expects the same word in consecutive reads and leaves most cells
        unwritten passes a destructive read, a missed read and an accepted pre-calibration write.
@@ -88,7 +87,8 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - The macro bench sets the wave's delay from the sae delay of each corner (timing bench), so an edge
        lands on sae and, where the spacing allows, on the calibration sample. The edges that reached sae, a
        write's flip and a calibration sample are counted in the run itself and printed.
-     - macro.ripple_sae_hits, macro.ripple_write_hits, macro.ripple_sample_hits; offset.ripple_hits
+     - macro.ripple_sae_hits, macro.ripple_write_hits, macro.ripple_sample_hits; offset.ripple_hits_sae and
+       offset.ripple_hits_sample
    * - R11
      - With clk stopped high, the wordline stayed on and the bitlines rose, so other rows lost data through
        their access leakage.
@@ -105,8 +105,8 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
    * - R13
      - The CPU estimate assumed too few time points per cycle.
      - CI time
-     - Budgets raised, and the CPU time of each bench recorded.
-     - cpu_s printed by the macro bench; README, bench times
+     - Budgets set per bench (R15) and the CPU time of each bench recorded.
+     - cpu_s printed by the macro bench; the CPU table of the README; ci_time in signoff/pending
    * - R14
      - Inputs may change 0.3 ns after the rising edge. If the input latches close after dec_en fires, a late
        address reaches the dynamic AND gates while they evaluate and a second wordline rises. A bench that

@@ -26,37 +26,37 @@ do[3:0] <-- do latches (ikat_io) <----+          + ikat_write_driver
 
 ## Results
 
-All figures below are from schematics (no block is drawn yet). The macro figures without ripple come from
-`signoff run signoff/ikat.toml` in a clean clone (`.ci/run`) of commit 75621eb, reltol = 2e-3 with device
-bypass. That run was stopped after 1 hour 11 minutes, before the runs at ss_0C_1v62 and at 250 mV of ripple had
-finished, so it printed no verdict; the figures were read from its run folders. The offset
-and hold figures are from the last whole run, of commit 64801ab, which the timing change does not touch. The
-controller runs in d_cosim in every macro and offset run. Rows that are not met are listed in
-`signoff/pending` with their best figure.
+All figures are from schematics; no block is drawn yet. The macro, offset and hold figures come from one
+`.ci/run` in a clean clone of commit 3a4a0cb with an empty HOME (`signoff run signoff/ikat.toml`, eight runs
+at a time on 8 cores), except the column for ss_0C_1v62 without ripple: those macro runs stop at the bench's
+40-minute time-out in CI, and the figures given come from `signoff sim signoff/ikat.toml macro --corner
+ss_0C_1v62` of the same benches, which took 51.5 CPU minutes. The controller runs in d_cosim in every macro and
+offset run. Rows that are not met are listed in `signoff/pending` with their best figure.
 
-| Row (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | Status |
+| Row (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | Status in CI |
 |---|---|---|---|---|---|---|
 | pattern_typical, errors (0) | 0 | | | | | met |
-| pattern, errors (0) | 0 | not finished | 0 | 0 | 2 | not met |
-| ripple_pattern at 150 mV, errors (0) | 0 | not finished | 0 | 0 | 1 | not met |
-| read_access, ns (at most 5) | 1.98 (2.14 at 150 mV) | not finished | 1.51 | 1.75 | 2.76 (3.16 at 150 mV) | not measured at ss |
-| bitline_differential, mV (at least 60) | 291 | not finished | 274 | 259 | 345 | not measured at ss |
-| supply_current, uA (at most 200) | 135 | | | | | met |
-| sense_offset, mV (at most 8, 12 samples) | 3.20 | 7.70 | 4.76 | 6.80 | 2.73 | met |
-| sense_offset_untrimmed, mV (reported) | 13.7 | 11.8 | 12.2 | 16.1 | 13.1 | reported |
-| ripple_offset at 150 mV, mV (at most 8, 6 samples) | 4.65 | 3.85 | 5.77 | 5.40 | 5.22 | met |
-| hold, V (at most 0.3, 85 C) | 0.0135 | 0.0117 | 0.0172 | 0.0230 | 0.0078 | met |
+| pattern, errors (0) | 0 | 0 (signoff sim) | 0 | 0 | 0 | pending: time-out at ss |
+| ripple_pattern at 150 mV, errors (0) | 0 | time-out | 0 | 0 | 1 | not met |
+| ripple_pattern at 250 mV, errors (stretch) | 0 | time-out | 0 | 0 | 0 | stretch, gates nothing |
+| read_access, ns (at most 5) | 1.97 | 2.86 (signoff sim) | 1.49 | 1.73 | 2.67 | pending: time-out at ss |
+| read_access at 150 mV, ns | 2.19 | time-out | 1.55 | 1.83 | 3.13 | reported |
+| bitline_differential, mV (at least 60) | 281 | 258 (signoff sim) | 276 | 250 | 321 | pending: time-out at ss |
+| supply_current, uA (at most 200) | 134 | | | | | met |
+| sense_offset, mV (at most 8, 12 samples) | 4.01 | 3.22 | 5.71 | 4.44 | 2.50 | met |
+| sense_offset_untrimmed, mV (reported) | 11.0 | 11.6 | 13.5 | 14.6 | 10.2 | reported |
+| ripple_offset at 150 mV, mV (at most 8, 6 samples) | 5.30 | 3.48 | 15.65 | 6.37 | 4.05 | not met |
+| ripple_offset at 250 mV, mV (stretch) | 11.14 | 5.09 | 5.55 | 6.76 | 3.59 | stretch, gates nothing |
+| hold, V (at most 0.3, 85 C) | 0.0135 | 0.0117 | 0.0171 | 0.0230 | 0.0078 | met |
 
-The offset figures are the worst of their samples; the offset bench's untrimmed figure moves with the time step
-(see `doc/notes.md`). The hold figures are from the hold bench run while the column was built (`signoff sim`,
-same deck). The model, the logic bench and the flow are not built. Every row and its figures at every corner are
-in `build/signoff/ikat/spec/table.md` after a whole run.
+The offset figures are the worst of their samples, and the controller's sample comes 11.2 to 12.4 ns before the
+latch that it reads next changes (offset.sample_margin_ns). The smallest timing gaps of the macro runs without ripple
+are positive at every corner (wl_pre_gap_ns 0.67 to 1.66 ns, predecode_margin_ns 1.42 to 1.79 ns), and the
+precharge returns 3.1 to 6.4 ns after the rising edge. The one error at sf_0C_1v62 with 150 mV of ripple is a
+read whose do reached the right word and fell back as sae fell (`doc/notes.md`). The model, the logic bench and
+the flow are not built. `doc/read_tt.png` shows a read at tt_25C_1v80 (cycle 32, fifteen opposite cells),
+written by `make plot` from the macro record of the `signoff sim` run at that corner.
 
-The smallest timing gaps are positive at every corner run (wl_sel_gap_ns 0.28 to 0.38 ns, wl_pre_gap_ns 0.67 to
-1.67 ns), but the delay line's falling edges scatter by up to 0.5 ns from cycle to cycle at the bench's
-tolerance. At sf_0C_1v62 two reads reverted after the do latch had closed. The macro run at ss_0C_1v62 needs
-about three times the Newton iterations of the other corners in its accesses and does not finish in its 90
-minutes. All three are described in `doc/notes.md` and are open.
 
 ## Use
 
@@ -66,7 +66,7 @@ corners and samples, and judges each figure against the specification's limits. 
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in
 `signoff/pending`.
 
-Run the macro bench at the typical corner (about 35 CPU minutes):
+Run the macro bench at the typical corner (about 25 CPU minutes):
 
     make macro
 
@@ -78,7 +78,7 @@ and sample:
 Both commands set up what they need on a fresh machine (a Python virtual environment in `build/`, the
 controller's shared library for d_cosim). `make macro CORNER=ss_0C_1v62` picks another corner, and
 `make bench BENCH=cell_read CORNER=sf_0C_1v62` runs one of the design benches of `benches/design.toml`.
-`.ci/run` installs the system packages and calls `make test`.
+`.ci/run` installs the system packages, prints the time after each step and calls `make test`.
 
 ## Files
 
@@ -87,25 +87,25 @@ controller's shared library for d_cosim). `make macro CORNER=ss_0C_1v62` picks a
 | `spice/` | one subcircuit per block; `levels.py`, `row_decoder_gen.py` and `timing_gen.py` type out the generated ones |
 | `rtl/` | the calibration controller and its d_cosim wrapper |
 | `benches/` | ngspice decks; `macro_stimulus.inc` and `macro_expected.json` are written by `ikat/pattern.py` |
-| `ikat/` | pattern, macro bench runner and measurements (Python) |
+| `ikat/` | pattern, macro bench runner, measurements and the datasheet plot (Python) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | pytest tests of the measurements |
 
 ## Bench CPU time
 
-CPU time of one run on this machine (one ngspice thread, `cpu_s` printed by the macro bench, five to eight runs
-sharing the machine's 8 cores):
+One run of each bench at ss_0C_1v62 (one ngspice thread, timed with `signoff sim` while other simulations
+shared the machine), times the runs that `signoff run signoff/ikat.toml` makes (counted with the workspace's
+ci-runs tool):
 
-| Bench | CPU a run | Runs in CI |
-|---|---|---|
-| macro | 26 to 39 minutes at tt_25C_1v80 and ff_85C_1v98, 15 to 17 at fs_85C_1v98 and sf_0C_1v62; more than 112 at ss_0C_1v62 | 15 (5 corners, ripple 0, 150 and 250 mV) |
-| offset | about 2 minutes a sample | 120 (12 samples at 5 corners, 6 at each ripple level) |
-| hold | about 10 s | 5 |
+| Bench | CPU a run at ss_0C_1v62 | Budget a run | Runs in CI | CPU minutes |
+|---|---|---|---|---|
+| macro | 3091 s (51.5 min; 1536 s at tt_25C_1v80) | 8 min | 15 | 773 |
+| offset | 44 s | 20 s | 120 | 88 |
+| hold | 9.2 s | 20 s | 5 | 0.8 |
+| sum | | | 140 | 862 |
 
-The plan's budget of 10 CPU minutes a macro run is not met, and the whole CI would take longer than 120 minutes
-on 8 cores (the last CI run on record, of commit 64801ab, took about 2.5 hours and its successor did not finish
-in 7200 s). A macro run now starts in about 80 s (a start-up file with `ng_nomodcheck` and `skywaterpdk`), and
-device bypass halves the time of each Newton iteration. A cycle with no access still takes 75 to 90 time
-points, set by the four edge events of every cycle, and the run at ss_0C_1v62 needs about 26 iterations a time
-point in its accesses (doc/notes.md).
+The sum is more than four times the plan's 200 CPU minutes, so the same runs would not finish on 2 cores, and
+ci_time stays in `signoff/pending`. In CI the three macro runs at ss_0C_1v62 stop at the bench's 40-minute
+time-out, which bounds them at 120 CPU minutes. The whole `.ci/run` in a clean clone took CI_WALL on this
+machine (`nproc` 8), most of it in `signoff run`.

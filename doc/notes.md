@@ -287,3 +287,10 @@ each run. With the shorter pattern, a 1 ns maximum step, vntol = 1e-4 and abstol
 1494 CPU seconds at tt_25C_1v80 (0 errors, seven other simulations on the machine). The run at ss_0C_1v62 takes
 about 45 CPU minutes, against a budget of 8. The bench's time-out of 40 minutes keeps CI inside its limit, so
 the runs at ss_0C_1v62 time out in CI and their rows stay pending.
+
+**Residual offset moves with the supply at ff_85C_1v98 (session 4, open).** With 150 mV of ripple, sample 5 at
+ff_85C_1v98 kept the code of its run without ripple (5), but its trimmed trip point at the high supply level
+lay between the -20 mV coarse level and the fine ramp (reported -15.65 mV) while the low level gave -6.26 mV.
+Without ripple the same sample trips at -5.71 mV, already beyond half a step (5.25 mV), as the entry
+'Calibration and read see different steps' leads one to expect for a large untrimmed offset (10.0 mV). The
+other 29 samples with ripple stay within 6.37 mV. ripple_offset is pending with this figure. Not fixed.
