@@ -31,7 +31,7 @@ cdl dl 0 25f
 cdlb dlb 0 25f
 
 .ic v(xcell.q)={vdd} v(xcell.qb)=0 v(bl)=0 v(blb)=0 v(dl)=0 v(dlb)=0
-.tran 2p 7n
+.tran 2p 7n 0 1n
 .save v(wl) v(wl_half) v(xcell.q) v(xcell.qb) v(bl) v(blb) v(bench) i(vcell) @m.xcell.xp2.msky130_fd_pr__pfet_01v8[vth]
 
 .control

@@ -32,7 +32,7 @@ cdl dl 0 25f
 cdlb dlb 0 25f
 
 .ic v(xcell.q)={vdd} v(xcell.qb)=0 v(bl)=0 v(blb)=0 v(dl)=0 v(dlb)=0
-.tran 2p 10n
+.tran 2p 10n 0 1n
 .save v(wl) v(wl_half) v(pre) v(bl) v(blb) v(xcell.q) v(xcell.qb)
 
 .control

@@ -52,7 +52,7 @@ for j in range(16):
     w(f"xlwl{j} 0 wl{j} 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32")
 w("")
 tstop = rise(N - 1) + PERIOD / 2 + 1
-w(f".tran 10p {tstop:g}n 0 50p")
+w(f".tran 10p {tstop:g}n 0 1n")
 w("")
 w(".control")
 w("set num_threads=1")

@@ -61,7 +61,7 @@ xload out 0 0 vbench vbench outl sky130_fd_sc_hd__inv_1
 
 * output latch starts opposite to the expected decision, so that out moves
 .ic v(out)={vdd*(dvset<0)} v(xsa.outb)={vdd*(dvset>0)}
-.tran 10p 4.5n
+.tran 10p 4.5n 0 1n
 .save v(bl) v(blb) v(out) v(sae) v(dl) v(dlb)
 
 .control

@@ -80,7 +80,7 @@ for b in range(4):
     w(f"cdo{b} do{b} 0 20f")
 w("")
 tstop = rise(N - 1) + PERIOD / 2 + 2
-w(f".tran 10p {tstop:g}n 0 50p")
+w(f".tran 10p {tstop:g}n 0 1n")
 w("")
 w(".control")
 w("set num_threads=1")

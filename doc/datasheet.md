@@ -60,9 +60,9 @@ off driver's leakage from vdd. The bare-cell benches of `benches/design.toml` gi
 
 | Margin | Corner | Figure |
 |---|---|---|
-| lowest high node in a read, bitlines at ground through the column load | sf_0C_1v62 | 1.247 V, 0.68 V above vdd - abs(vtp) |
-| read current | sf_0C_1v62 | 28.3 uA |
-| write flip after the wordline | fs_85C_1v98 | 0.92 ns |
+| lowest high node in a read, bitlines at ground through the column load | sf_0C_1v62 | 1.240 V, 0.67 V above vdd - abs(vtp) |
+| read current | sf_0C_1v62 | 30.5 uA |
+| write flip after the wordline | fs_85C_1v98 | 0.88 ns |
 | write flip after the wordline | sf_0C_1v62 | 0.57 ns |
 | stored-low node after 50 us, wordline off, bitlines at ground | fs_85C_1v98 | 23 mV |
 

@@ -106,7 +106,11 @@ clone of commit 75621eb, `.ci/run`) still gave 2 errors, where a scratch run at 
 stimulus before commit 9a7a9e9 gave none. In cycle 26, do0 and do3 rose to the right word at 2.29 ns after the
 edge, sae fell at 4.38 ns, and both fell back together at 5.19 ns, before the precharge returned at 5.73 ns; in
 cycle 164 the same at 5.07 ns. The do latches therefore lose their state while closed, as in the entry below,
-and the time step that carries it is the next suspect. Not fixed.
+and the time step that carries it is the next suspect. Not fixed. In session 4 (shorter pattern, 1 ns maximum step) the
+clean-clone CI run gave no error at sf_0C_1v62 without ripple, and one of the same kind with 150 mV of ripple:
+in cycle 104 do0 to do3 reached 1.58 V at 2.5 ns after the edge, on the low supply level, and fell back with sae
+at about 5 ns. The runs at 150 mV also show a decaying point-to-point alternation of about 0.1 V on the falling
+wordline and on do in the following nanoseconds, the signature of trapezoidal ringing on long steps.
 
 **do latches lose their set state during calibration, open.** The bench sets the four do latches to 1111 before
 reset so that an accepted pre-calibration read shows. At tt_25C_1v80 two of them fell to 0 at 311.9 ns, 1.9 ns
