@@ -107,5 +107,5 @@ ci-runs tool):
 
 The sum is more than four times the plan's 200 CPU minutes, so the same runs would not finish on 2 cores, and
 ci_time stays in `signoff/pending`. In CI the three macro runs at ss_0C_1v62 stop at the bench's 40-minute
-time-out, which bounds them at 120 CPU minutes. The whole `.ci/run` in a clean clone took CI_WALL on this
+time-out, which bounds them at 120 CPU minutes. The whole `.ci/run` in a clean clone took 71 minutes (271 CPU minutes) on this
 machine (`nproc` 8), most of it in `signoff run`.

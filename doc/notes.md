@@ -298,3 +298,11 @@ lay between the -20 mV coarse level and the fine ramp (reported -15.65 mV) while
 Without ripple the same sample trips at -5.71 mV, already beyond half a step (5.25 mV), as the entry
 'Calibration and read see different steps' leads one to expect for a large untrimmed offset (10.0 mV). The
 other 29 samples with ripple stay within 6.37 mV. ripple_offset is pending with this figure. Not fixed.
+
+**CI time-out (sessions 1 to 3, bounded in session 4).** Three submissions ran past CI's 120 minutes, so
+nothing landed: a macro run took 26 to 39 CPU minutes at most corners and did not finish at ss_0C_1v62 within
+the bench's 90-minute time-out, and an offset sample took about 2 minutes. Fix: the pattern went from 181 to
+122 cycles, the offset bench to the smallest circuit around one amplifier, and the macro bench's time-out to 40
+minutes, which the runs at ss_0C_1v62 exceed. The whole `.ci/run` in a clean clone of commit 3a4a0cb with an
+empty HOME then took 71 minutes on 8 cores and ended in SIGNOFF OPEN. The CPU budgets are still not met
+(ci_time in signoff/pending).
