@@ -4,9 +4,9 @@ COSIM_DIR := build/cosim
 CORNER ?= tt_25C_1v80
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim netlists stimulus macro offset hold bench plot test pytest signoff clean
+.PHONY: all setup cosim netlists stimulus column-schematic layout macro offset hold bench half-select crossings plot test pytest signoff clean
 
-all: setup cosim netlists stimulus
+all: setup cosim netlists stimulus column-schematic layout
 
 setup: $(VENV)/.done
 
@@ -40,6 +40,23 @@ stimulus: setup
 	$(PYTHON) -m ikat.pattern benches/macro_stimulus.inc benches/macro_expected.json
 	git diff --exit-code -- benches/macro_stimulus.inc benches/macro_expected.json
 
+# the drawn column's schematic with every subcircuit under it, for its own configuration
+COLUMN_PARTS := ikat_bitcell ikat_precharge ikat_mux_leg ikat_write_driver ikat_sense_amp ikat_column_sense
+
+column-schematic: build/column/ikat_column_sense.spice
+
+build/column/ikat_column_sense.spice: $(COLUMN_PARTS:%=spice/%.spice)
+	mkdir -p $(@D)
+	cat $^ > $@
+
+# the drawn column from its Magic script; magic stays at its prompt after a script error, so
+# stdin is closed and the GDS is checked
+layout: build/layout/ikat_column_sense.gds
+
+build/layout/ikat_column_sense.gds: layout/ikat_column_sense.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	test -s $@
+
 macro: all
 	signoff sim signoff/ikat.toml macro --corner $(CORNER) --at ripple_mv=0 -j 1
 
@@ -53,6 +70,31 @@ hold: all
 bench: all
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) -j 1 --out build/design/$(BENCH).$(CORNER)
 
+# the half-selected cell over a whole wordline pulse with its bitlines clamped, every corner and ripple level
+half-select: all
+	signoff sim benches/design.toml half_select --at ripple_mv=0,150,250 -j 4 --out build/design/half_select
+	grep -H -E "^(high_min_v|margin_v|split_v|upset) = " build/design/half_select/spec/half_select/*/run.log
+
+# each block's shortest bench at the corner crossings, outside CI; results go into doc/notes.md by hand
+CROSSING_BENCHES := cell_read cell_write cell_hold half_select sense timing decoder
+CROSSINGS := ss_0C_1v62:temp=85 ff_85C_1v98:vdd=1.62 ff_85C_1v98:temp=0 fs_85C_1v98:vdd=1.62,temp=0 \
+	sf_0C_1v62:vdd=1.98,temp=85
+
+crossings: all
+	rm -rf build/crossings && mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; settings=$${crossing#*:}; \
+		at=$$(echo $$settings | sed 's/,/ --at /g'); \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim benches/design.toml $$bench --corner $$corner --at $$at -j 1 \
+				--out build/crossings/$$bench.$$corner.$$(echo $$settings | tr ',=' '__') \
+				| head -n 1 >> build/crossings/summary.txt & \
+		done; wait; \
+	done
+	for run in build/crossings/*/; do \
+		echo "$$(basename $$run): $$(grep -h -E '^[a-z_0-9]+ = ' $$run/spec/*/*/run.log | tr '\n' ' ')"; \
+	done | tee build/crossings/figures.txt
+
 # datasheet plot of one read from a macro record, e.g. make plot RAW=build/.../macro.raw CYCLE=32
 plot: setup
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
@@ -63,7 +105,9 @@ pytest: setup
 	@echo "== $$(date -u '+%Y-%m-%d %H:%M:%S') unit tests passed"
 
 signoff: all
-	@echo "== $$(date -u '+%Y-%m-%d %H:%M:%S') signoff run starts"
+	@echo "== $$(date -u '+%Y-%m-%d %H:%M:%S') signoff run of the drawn column starts"
+	signoff run signoff/ikat_column_sense.toml
+	@echo "== $$(date -u '+%Y-%m-%d %H:%M:%S') signoff run of the macro starts"
 	signoff run signoff/ikat.toml
 
 test: pytest signoff

@@ -14,7 +14,7 @@ w = L.append
 L.extend(preamble("row decoder with late-changing addresses", "benches/decoder_bench_gen.py"))
 w("xio clk a0 a1 a2 a3 a4 a5 0 0 0 0 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel")
 w("+ 0 0 0 0 do_en do0 do1 do2 do3 vdd 0 ikat_io")
-w("xtim clk al0 al1 wel cal cal_done pre dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
+w("xtim clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
 w("xdec al2 al3 al4 al5 dec_en cal " + " ".join(f"wl{j}" for j in range(16)) + " vdd 0 ikat_row_decoder")
 w("")
 w("* second set of input latches, inputs held only 0.1 ns after the edge")

@@ -36,66 +36,66 @@ rtrim1 trim1 0 100
 rtrim2 trim2 0 100
 rtrim3 trim3 0 100
 
-xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre sel dl dlb d wd_en sae cal trim0 trim1 trim2 trim3 out vdd 0 ikat_column_sense
+xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre pre sel dl dlb d wd_en sae cal trim0 trim1 trim2 trim3 out vdd 0 ikat_column_sense
 xload out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_1
 
 * even rows store 1, odd rows store 0
-.ic v(xcolumn.xcolumn.x0.q)={vdd} v(xcolumn.xcolumn.x0.qb)=0
-+ v(xcolumn.xcolumn.x1.qb)={vdd} v(xcolumn.xcolumn.x1.q)=0
-+ v(xcolumn.xcolumn.x2.q)={vdd} v(xcolumn.xcolumn.x2.qb)=0
-+ v(xcolumn.xcolumn.x3.qb)={vdd} v(xcolumn.xcolumn.x3.q)=0
-+ v(xcolumn.xcolumn.x4.q)={vdd} v(xcolumn.xcolumn.x4.qb)=0
-+ v(xcolumn.xcolumn.x5.qb)={vdd} v(xcolumn.xcolumn.x5.q)=0
-+ v(xcolumn.xcolumn.x6.q)={vdd} v(xcolumn.xcolumn.x6.qb)=0
-+ v(xcolumn.xcolumn.x7.qb)={vdd} v(xcolumn.xcolumn.x7.q)=0
-+ v(xcolumn.xcolumn.x8.q)={vdd} v(xcolumn.xcolumn.x8.qb)=0
-+ v(xcolumn.xcolumn.x9.qb)={vdd} v(xcolumn.xcolumn.x9.q)=0
-+ v(xcolumn.xcolumn.x10.q)={vdd} v(xcolumn.xcolumn.x10.qb)=0
-+ v(xcolumn.xcolumn.x11.qb)={vdd} v(xcolumn.xcolumn.x11.q)=0
-+ v(xcolumn.xcolumn.x12.q)={vdd} v(xcolumn.xcolumn.x12.qb)=0
-+ v(xcolumn.xcolumn.x13.qb)={vdd} v(xcolumn.xcolumn.x13.q)=0
-+ v(xcolumn.xcolumn.x14.q)={vdd} v(xcolumn.xcolumn.x14.qb)=0
-+ v(xcolumn.xcolumn.x15.qb)={vdd} v(xcolumn.xcolumn.x15.q)=0
+.ic v(xcolumn.x0.q)={vdd} v(xcolumn.x0.qb)=0
++ v(xcolumn.x1.qb)={vdd} v(xcolumn.x1.q)=0
++ v(xcolumn.x2.q)={vdd} v(xcolumn.x2.qb)=0
++ v(xcolumn.x3.qb)={vdd} v(xcolumn.x3.q)=0
++ v(xcolumn.x4.q)={vdd} v(xcolumn.x4.qb)=0
++ v(xcolumn.x5.qb)={vdd} v(xcolumn.x5.q)=0
++ v(xcolumn.x6.q)={vdd} v(xcolumn.x6.qb)=0
++ v(xcolumn.x7.qb)={vdd} v(xcolumn.x7.q)=0
++ v(xcolumn.x8.q)={vdd} v(xcolumn.x8.qb)=0
++ v(xcolumn.x9.qb)={vdd} v(xcolumn.x9.q)=0
++ v(xcolumn.x10.q)={vdd} v(xcolumn.x10.qb)=0
++ v(xcolumn.x11.qb)={vdd} v(xcolumn.x11.q)=0
++ v(xcolumn.x12.q)={vdd} v(xcolumn.x12.qb)=0
++ v(xcolumn.x13.qb)={vdd} v(xcolumn.x13.q)=0
++ v(xcolumn.x14.q)={vdd} v(xcolumn.x14.qb)=0
++ v(xcolumn.x15.qb)={vdd} v(xcolumn.x15.q)=0
 .tran 10n 50u
-.save v(xcolumn.xcolumn.x0.q) v(xcolumn.xcolumn.x0.qb) v(xcolumn.xcolumn.x1.q) v(xcolumn.xcolumn.x1.qb) v(xcolumn.xcolumn.x2.q) v(xcolumn.xcolumn.x2.qb) v(xcolumn.xcolumn.x3.q) v(xcolumn.xcolumn.x3.qb) v(xcolumn.xcolumn.x4.q) v(xcolumn.xcolumn.x4.qb) v(xcolumn.xcolumn.x5.q) v(xcolumn.xcolumn.x5.qb) v(xcolumn.xcolumn.x6.q) v(xcolumn.xcolumn.x6.qb) v(xcolumn.xcolumn.x7.q) v(xcolumn.xcolumn.x7.qb) v(xcolumn.xcolumn.x8.q) v(xcolumn.xcolumn.x8.qb) v(xcolumn.xcolumn.x9.q) v(xcolumn.xcolumn.x9.qb) v(xcolumn.xcolumn.x10.q) v(xcolumn.xcolumn.x10.qb) v(xcolumn.xcolumn.x11.q) v(xcolumn.xcolumn.x11.qb) v(xcolumn.xcolumn.x12.q) v(xcolumn.xcolumn.x12.qb) v(xcolumn.xcolumn.x13.q) v(xcolumn.xcolumn.x13.qb) v(xcolumn.xcolumn.x14.q) v(xcolumn.xcolumn.x14.qb) v(xcolumn.xcolumn.x15.q) v(xcolumn.xcolumn.x15.qb)
+.save v(xcolumn.x0.q) v(xcolumn.x0.qb) v(xcolumn.x1.q) v(xcolumn.x1.qb) v(xcolumn.x2.q) v(xcolumn.x2.qb) v(xcolumn.x3.q) v(xcolumn.x3.qb) v(xcolumn.x4.q) v(xcolumn.x4.qb) v(xcolumn.x5.q) v(xcolumn.x5.qb) v(xcolumn.x6.q) v(xcolumn.x6.qb) v(xcolumn.x7.q) v(xcolumn.x7.qb) v(xcolumn.x8.q) v(xcolumn.x8.qb) v(xcolumn.x9.q) v(xcolumn.x9.qb) v(xcolumn.x10.q) v(xcolumn.x10.qb) v(xcolumn.x11.q) v(xcolumn.x11.qb) v(xcolumn.x12.q) v(xcolumn.x12.qb) v(xcolumn.x13.q) v(xcolumn.x13.qb) v(xcolumn.x14.q) v(xcolumn.x14.qb) v(xcolumn.x15.q) v(xcolumn.x15.qb)
 
 .control
 set num_threads=1
 run
 
 * last point is 50 us
-let low0 = v(xcolumn.xcolumn.x0.qb)[length(time)-1]
-let high0 = v(xcolumn.xcolumn.x0.q)[length(time)-1]
-let low1 = v(xcolumn.xcolumn.x1.q)[length(time)-1]
-let high1 = v(xcolumn.xcolumn.x1.qb)[length(time)-1]
-let low2 = v(xcolumn.xcolumn.x2.qb)[length(time)-1]
-let high2 = v(xcolumn.xcolumn.x2.q)[length(time)-1]
-let low3 = v(xcolumn.xcolumn.x3.q)[length(time)-1]
-let high3 = v(xcolumn.xcolumn.x3.qb)[length(time)-1]
-let low4 = v(xcolumn.xcolumn.x4.qb)[length(time)-1]
-let high4 = v(xcolumn.xcolumn.x4.q)[length(time)-1]
-let low5 = v(xcolumn.xcolumn.x5.q)[length(time)-1]
-let high5 = v(xcolumn.xcolumn.x5.qb)[length(time)-1]
-let low6 = v(xcolumn.xcolumn.x6.qb)[length(time)-1]
-let high6 = v(xcolumn.xcolumn.x6.q)[length(time)-1]
-let low7 = v(xcolumn.xcolumn.x7.q)[length(time)-1]
-let high7 = v(xcolumn.xcolumn.x7.qb)[length(time)-1]
-let low8 = v(xcolumn.xcolumn.x8.qb)[length(time)-1]
-let high8 = v(xcolumn.xcolumn.x8.q)[length(time)-1]
-let low9 = v(xcolumn.xcolumn.x9.q)[length(time)-1]
-let high9 = v(xcolumn.xcolumn.x9.qb)[length(time)-1]
-let low10 = v(xcolumn.xcolumn.x10.qb)[length(time)-1]
-let high10 = v(xcolumn.xcolumn.x10.q)[length(time)-1]
-let low11 = v(xcolumn.xcolumn.x11.q)[length(time)-1]
-let high11 = v(xcolumn.xcolumn.x11.qb)[length(time)-1]
-let low12 = v(xcolumn.xcolumn.x12.qb)[length(time)-1]
-let high12 = v(xcolumn.xcolumn.x12.q)[length(time)-1]
-let low13 = v(xcolumn.xcolumn.x13.q)[length(time)-1]
-let high13 = v(xcolumn.xcolumn.x13.qb)[length(time)-1]
-let low14 = v(xcolumn.xcolumn.x14.qb)[length(time)-1]
-let high14 = v(xcolumn.xcolumn.x14.q)[length(time)-1]
-let low15 = v(xcolumn.xcolumn.x15.q)[length(time)-1]
-let high15 = v(xcolumn.xcolumn.x15.qb)[length(time)-1]
+let low0 = v(xcolumn.x0.qb)[length(time)-1]
+let high0 = v(xcolumn.x0.q)[length(time)-1]
+let low1 = v(xcolumn.x1.q)[length(time)-1]
+let high1 = v(xcolumn.x1.qb)[length(time)-1]
+let low2 = v(xcolumn.x2.qb)[length(time)-1]
+let high2 = v(xcolumn.x2.q)[length(time)-1]
+let low3 = v(xcolumn.x3.q)[length(time)-1]
+let high3 = v(xcolumn.x3.qb)[length(time)-1]
+let low4 = v(xcolumn.x4.qb)[length(time)-1]
+let high4 = v(xcolumn.x4.q)[length(time)-1]
+let low5 = v(xcolumn.x5.q)[length(time)-1]
+let high5 = v(xcolumn.x5.qb)[length(time)-1]
+let low6 = v(xcolumn.x6.qb)[length(time)-1]
+let high6 = v(xcolumn.x6.q)[length(time)-1]
+let low7 = v(xcolumn.x7.q)[length(time)-1]
+let high7 = v(xcolumn.x7.qb)[length(time)-1]
+let low8 = v(xcolumn.x8.qb)[length(time)-1]
+let high8 = v(xcolumn.x8.q)[length(time)-1]
+let low9 = v(xcolumn.x9.q)[length(time)-1]
+let high9 = v(xcolumn.x9.qb)[length(time)-1]
+let low10 = v(xcolumn.x10.qb)[length(time)-1]
+let high10 = v(xcolumn.x10.q)[length(time)-1]
+let low11 = v(xcolumn.x11.q)[length(time)-1]
+let high11 = v(xcolumn.x11.qb)[length(time)-1]
+let low12 = v(xcolumn.x12.qb)[length(time)-1]
+let high12 = v(xcolumn.x12.q)[length(time)-1]
+let low13 = v(xcolumn.x13.q)[length(time)-1]
+let high13 = v(xcolumn.x13.qb)[length(time)-1]
+let low14 = v(xcolumn.x14.qb)[length(time)-1]
+let high14 = v(xcolumn.x14.q)[length(time)-1]
+let low15 = v(xcolumn.x15.q)[length(time)-1]
+let high15 = v(xcolumn.x15.qb)[length(time)-1]
 let lows = unitvec(16)
 let highs = unitvec(16)
 let lows[0] = low0

@@ -12,9 +12,10 @@ v_ripple ripple 0 pulse({-ripple_mv/2000} {ripple_mv/2000} {ripple_delay} 1n 1n 
 v_supply vdd_feed ripple dc {vdd}
 r_supply vdd_feed vdd 2
 
-* bench and controller supplies
+* bench supply; the controller's output buffers share the macro's rippled supply through a 0 V
+* source of their own, whose current is taken out of the macro's
 v_bench vdd_bench 0 {vdd_bench}
-v_control vddc 0 {vdd}
+v_control vdd vddc 0
 
 * clock, 50 MHz with 100 ps edges
 v_clk clk_drive 0 pulse(0 {vdd_bench} 9.95n 0.1n 0.1n 9.9n 20n)
@@ -34,21 +35,23 @@ xload3 0 do3 0 0 vdd_bench vdd_bench load_q3 sky130_fd_sc_hd__dfxtp_1
 cload3 do3 0 20f
 
 * only what the checker reads
-.save v(clk) v(cal) v(cal_done) v(ripple) i(v_supply) v(xmacro.sae) v(xmacro.pre) v(xmacro.wd_en)
+.save v(clk) v(cal) v(cal_done) v(ripple) i(v_supply) v(xmacro.sae) v(xmacro.pre0) v(xmacro.pre1) v(xmacro.pre2) v(xmacro.pre3) v(xmacro.wd_en) i(v_control)
 .save v(do0) v(do1) v(do2) v(do3) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3)
 .save v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 .save v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sel0) v(xmacro.sel1) v(xmacro.sel2) v(xmacro.sel3)
-.save v(xmacro.xarray.xslice0.xsense.xcolumn.bl) v(xmacro.xarray.xslice1.xsense.xcolumn.bl) v(xmacro.xarray.xslice2.xsense.xcolumn.bl) v(xmacro.xarray.xslice3.xsense.xcolumn.bl) v(xmacro.xarray.xslice0.xsense.xcolumn.blb) v(xmacro.xarray.xslice1.xsense.xcolumn.blb) v(xmacro.xarray.xslice2.xsense.xcolumn.blb) v(xmacro.xarray.xslice3.xsense.xcolumn.blb)
-.save v(xmacro.xarray.xslice0.xsense.xcolumn.x0.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x1.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x2.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x3.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x4.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x5.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x6.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x7.q)
-.save v(xmacro.xarray.xslice0.xsense.xcolumn.x8.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x9.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x10.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x11.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x12.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x13.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x14.q) v(xmacro.xarray.xslice0.xsense.xcolumn.x15.q)
+.save v(xmacro.xarray.xslice0.xsense.bl) v(xmacro.xarray.xslice1.xsense.bl) v(xmacro.xarray.xslice2.xsense.bl) v(xmacro.xarray.xslice3.xsense.bl) v(xmacro.xarray.xslice0.xsense.blb) v(xmacro.xarray.xslice1.xsense.blb) v(xmacro.xarray.xslice2.xsense.blb) v(xmacro.xarray.xslice3.xsense.blb)
+.save v(xmacro.xarray.xslice0.xsense.x0.q) v(xmacro.xarray.xslice0.xsense.x1.q) v(xmacro.xarray.xslice0.xsense.x2.q) v(xmacro.xarray.xslice0.xsense.x3.q) v(xmacro.xarray.xslice0.xsense.x4.q) v(xmacro.xarray.xslice0.xsense.x5.q) v(xmacro.xarray.xslice0.xsense.x6.q) v(xmacro.xarray.xslice0.xsense.x7.q)
+.save v(xmacro.xarray.xslice0.xsense.x8.q) v(xmacro.xarray.xslice0.xsense.x9.q) v(xmacro.xarray.xslice0.xsense.x10.q) v(xmacro.xarray.xslice0.xsense.x11.q) v(xmacro.xarray.xslice0.xsense.x12.q) v(xmacro.xarray.xslice0.xsense.x13.q) v(xmacro.xarray.xslice0.xsense.x14.q) v(xmacro.xarray.xslice0.xsense.x15.q)
 .save v(xmacro.dec_en) v(xmacro.xdecoder.pa0) v(xmacro.xdecoder.pa1) v(xmacro.xdecoder.pa2) v(xmacro.xdecoder.pa3) v(xmacro.xdecoder.pb0) v(xmacro.xdecoder.pb1) v(xmacro.xdecoder.pb2) v(xmacro.xdecoder.pb3)
 
 * xspice devices cut trtol to 1 by default, which doubles the time points; the pattern judges logic levels
 * and bitline differentials of 100 mV; reltol 5e-3 let one 0.3 ns step cross the fall of sae and do_en and the
 * amplifier reset, and a do latch lost its state by it (doc/notes.md), which reltol 2e-3 did not in the same run;
 * bypass=1 reuses a device's last evaluation while its terminal voltages stay within the tolerances, which
-* halves the time an iteration takes with most of the array idle (not used by the offset bench, doc/notes.md)
-.option klu xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-9 bypass=1
+* halves the time an iteration takes with most of the array idle (not used by the offset bench, doc/notes.md);
+* the delay line's and latches' nodes hold less charge than the default chgtol of 1e-14 C, and their edges
+* drifted by up to 0.9 ns at it
+.option klu xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-9 bypass=1 chgtol=1e-15
 .tran 20p {t_stop} 0 1n
 
 .control
@@ -56,9 +59,12 @@ set num_threads=1
 run
 * time points, iterations and load time into ngspice.log, for the bench CPU table
 rusage all
-let isupply = -i(v_supply)
+let isupply = -i(v_supply) - i(v_control)
 let sae = v(xmacro.sae)
-let pre = v(xmacro.pre)
+let pre0 = v(xmacro.pre0)
+let pre1 = v(xmacro.pre1)
+let pre2 = v(xmacro.pre2)
+let pre3 = v(xmacro.pre3)
 let wd_en = v(xmacro.wd_en)
 let clk = v(clk)
 let cal = v(cal)
@@ -88,30 +94,30 @@ let sel0 = v(xmacro.sel0)
 let sel1 = v(xmacro.sel1)
 let sel2 = v(xmacro.sel2)
 let sel3 = v(xmacro.sel3)
-let bl0 = v(xmacro.xarray.xslice0.xsense.xcolumn.bl)
-let bl1 = v(xmacro.xarray.xslice1.xsense.xcolumn.bl)
-let bl2 = v(xmacro.xarray.xslice2.xsense.xcolumn.bl)
-let bl3 = v(xmacro.xarray.xslice3.xsense.xcolumn.bl)
-let blb0 = v(xmacro.xarray.xslice0.xsense.xcolumn.blb)
-let blb1 = v(xmacro.xarray.xslice1.xsense.xcolumn.blb)
-let blb2 = v(xmacro.xarray.xslice2.xsense.xcolumn.blb)
-let blb3 = v(xmacro.xarray.xslice3.xsense.xcolumn.blb)
-let q0 = v(xmacro.xarray.xslice0.xsense.xcolumn.x0.q)
-let q1 = v(xmacro.xarray.xslice0.xsense.xcolumn.x1.q)
-let q2 = v(xmacro.xarray.xslice0.xsense.xcolumn.x2.q)
-let q3 = v(xmacro.xarray.xslice0.xsense.xcolumn.x3.q)
-let q4 = v(xmacro.xarray.xslice0.xsense.xcolumn.x4.q)
-let q5 = v(xmacro.xarray.xslice0.xsense.xcolumn.x5.q)
-let q6 = v(xmacro.xarray.xslice0.xsense.xcolumn.x6.q)
-let q7 = v(xmacro.xarray.xslice0.xsense.xcolumn.x7.q)
-let q8 = v(xmacro.xarray.xslice0.xsense.xcolumn.x8.q)
-let q9 = v(xmacro.xarray.xslice0.xsense.xcolumn.x9.q)
-let q10 = v(xmacro.xarray.xslice0.xsense.xcolumn.x10.q)
-let q11 = v(xmacro.xarray.xslice0.xsense.xcolumn.x11.q)
-let q12 = v(xmacro.xarray.xslice0.xsense.xcolumn.x12.q)
-let q13 = v(xmacro.xarray.xslice0.xsense.xcolumn.x13.q)
-let q14 = v(xmacro.xarray.xslice0.xsense.xcolumn.x14.q)
-let q15 = v(xmacro.xarray.xslice0.xsense.xcolumn.x15.q)
+let bl0 = v(xmacro.xarray.xslice0.xsense.bl)
+let bl1 = v(xmacro.xarray.xslice1.xsense.bl)
+let bl2 = v(xmacro.xarray.xslice2.xsense.bl)
+let bl3 = v(xmacro.xarray.xslice3.xsense.bl)
+let blb0 = v(xmacro.xarray.xslice0.xsense.blb)
+let blb1 = v(xmacro.xarray.xslice1.xsense.blb)
+let blb2 = v(xmacro.xarray.xslice2.xsense.blb)
+let blb3 = v(xmacro.xarray.xslice3.xsense.blb)
+let q0 = v(xmacro.xarray.xslice0.xsense.x0.q)
+let q1 = v(xmacro.xarray.xslice0.xsense.x1.q)
+let q2 = v(xmacro.xarray.xslice0.xsense.x2.q)
+let q3 = v(xmacro.xarray.xslice0.xsense.x3.q)
+let q4 = v(xmacro.xarray.xslice0.xsense.x4.q)
+let q5 = v(xmacro.xarray.xslice0.xsense.x5.q)
+let q6 = v(xmacro.xarray.xslice0.xsense.x6.q)
+let q7 = v(xmacro.xarray.xslice0.xsense.x7.q)
+let q8 = v(xmacro.xarray.xslice0.xsense.x8.q)
+let q9 = v(xmacro.xarray.xslice0.xsense.x9.q)
+let q10 = v(xmacro.xarray.xslice0.xsense.x10.q)
+let q11 = v(xmacro.xarray.xslice0.xsense.x11.q)
+let q12 = v(xmacro.xarray.xslice0.xsense.x12.q)
+let q13 = v(xmacro.xarray.xslice0.xsense.x13.q)
+let q14 = v(xmacro.xarray.xslice0.xsense.x14.q)
+let q15 = v(xmacro.xarray.xslice0.xsense.x15.q)
 let dec_en = v(xmacro.dec_en)
 let pa0 = v(xmacro.xdecoder.pa0)
 let pa1 = v(xmacro.xdecoder.pa1)
@@ -121,7 +127,7 @@ let pb0 = v(xmacro.xdecoder.pb0)
 let pb1 = v(xmacro.xdecoder.pb1)
 let pb2 = v(xmacro.xdecoder.pb2)
 let pb3 = v(xmacro.xdecoder.pb3)
-write macro.raw isupply sae pre wd_en clk cal cal_done ripple do0 do1 do2 do3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 dec_en pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3
+write macro.raw isupply sae pre0 pre1 pre2 pre3 wd_en clk cal cal_done ripple do0 do1 do2 do3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 dec_en pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3
 .endc
 
 .end

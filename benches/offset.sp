@@ -10,10 +10,11 @@ offset of one sense amplifier before and after calibration
 
 * ramp spans in volts of differential, scaled by the injection gain; each cycle holds one level,
 * changed on the falling clock edge so that it adds no breakpoint of its own
-* the gain rises with the supply, because sae follows the release of the precharge sooner; at
-* ff_85C_1v98 the differential also sits about 1.5 mV below zero with no injection, which 80 covers
-.param spanu=0.025 spant=0.01 rinj=1meg
-.param gain={vdd < 1.7 ? 40 : (vdd < 1.9 ? 54 : 80)}
+* the gain rises with the supply, because sae follows the release of the precharge sooner; it was
+* measured on the extracted column (ss 81, sf 94, tt 115, fs 127, ff 149), whose wire and coupling
+* between the lines of each pair make it about three times that of the schematic column
+.param spanu=0.025 spant=0.012 rinj=1meg
+.param gain={vdd < 1.7 ? 85 : (vdd < 1.9 ? 115 : 140)}
 
 * supply ripple, one edge centred on the controller's sample after the third firing of the first trial
 .param tsample={tu1+3*period} thalf=71.4286n
@@ -24,8 +25,11 @@ vsupply vsup 0 {vdd}
 vripple vrip vsup pulse({-ripple_mv/2000} {ripple_mv/2000} {tripple} 1n 1n {thalf-1n} {2*thalf})
 rsupply vrip vdd 2
 
-* bench supply for drivers and the controller
+* bench supply for the drivers
 vbench vbench 0 {vdd}
+
+* the controller's buffers take the rippled supply after the feed, through a source of their own
+vcontrol vdd vddc 0
 
 * clock and reset through 100 ohm
 * reset is released two cycles before the end of the untrimmed ramp, so that cal rises at its end;
@@ -38,7 +42,7 @@ rrst rsti rst_n 100
 * the timing block sees cal_done forced high during the untrimmed ramp
 vforce forcei 0 pwl(0 {vdd} {tu1} {vdd} {tu1+80p} 0)
 rforce forcei force 100
-xforce cal_done force 0 0 vbench vbench ready sky130_fd_sc_hd__or2_1
+xforce cal_done force 0 0 vddc vddc ready sky130_fd_sc_hd__or2_1
 
 * read of column 0, no write
 va0 a0i 0 0
@@ -52,30 +56,30 @@ rd di d 100
 vwl wli 0 0
 rwl wli wloff 100
 
-xtiming clk a0 a1 we cal ready pre dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing
+xtiming clk a0 a1 we cal ready pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing
 
 * sensed column with its amplifier and write driver
 xsense wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ pre sel0 dl dlb d wd_en sae cal trim0 trim1 trim2 trim3 out vdd 0 ikat_column_sense
++ pre0 pre_dl sel0 dl dlb d wd_en sae cal trim0 trim1 trim2 trim3 out vdd 0 ikat_column_sense
 
 * the other three columns of the bit load the data lines through their off mux legs only, so each
 * keeps its precharge, its leg and its bitline wire, and its sixteen cells are left out
-xprecharge1 bl1 blb1 pre 0 ikat_precharge
+xprecharge1 bl1 blb1 pre1 0 ikat_precharge
 xmux1 bl1 blb1 dl dlb sel1 0 ikat_mux_leg
 cbl1 bl1 0 12f
 cblb1 blb1 0 12f
-xprecharge2 bl2 blb2 pre 0 ikat_precharge
+xprecharge2 bl2 blb2 pre2 0 ikat_precharge
 xmux2 bl2 blb2 dl dlb sel2 0 ikat_mux_leg
 cbl2 bl2 0 12f
 cblb2 blb2 0 12f
-xprecharge3 bl3 blb3 pre 0 ikat_precharge
+xprecharge3 bl3 blb3 pre3 0 ikat_precharge
 xmux3 bl3 blb3 dl dlb sel3 0 ikat_mux_leg
 cbl3 bl3 0 12f
 cblb3 blb3 0 12f
 
 * controller, the other three decisions held low
 vdec decl 0 0
-xcontrol clk rst_n out decl decl decl trim0 trim1 trim2 trim3 cal cal_done vbench 0 ikat_cal_ctrl_xspice_slice
+xcontrol clk rst_n out decl decl decl trim0 trim1 trim2 trim3 cal cal_done vddc 0 ikat_cal_ctrl_xspice_slice
 
 * injection onto the selected bitlines through 1 Mohm, the lower line left at ground
 vinjt injt 0 pwl(0 0 {5*period} 0 {5*period+80p} {0.1*spanu*gain} {6*period} {0.1*spanu*gain}
@@ -97,18 +101,18 @@ vinjb injb 0 pwl(0 0 {period} 0 {period+80p} {0.9*spanu*gain} {2*period} {0.9*sp
 + {35*period} {0.4375*spant*gain} {35*period+80p} {0.3125*spant*gain} {36*period} {0.3125*spant*gain}
 + {36*period+80p} {0.1875*spant*gain} {37*period} {0.1875*spant*gain} {37*period+80p} {0.0625*spant*gain}
 + {38*period} {0.0625*spant*gain} {38*period+80p} 0)
-rinjt injt xsense.xcolumn.bl {rinj}
-rinjb injb xsense.xcolumn.blb {rinj}
+rinjt injt xsense.bl {rinj}
+rinjb injb xsense.blb {rinj}
 
 * cell states, alternate rows opposite
-.ic v(xsense.xcolumn.x0.q)={vdd} v(xsense.xcolumn.x0.qb)={0} v(xsense.xcolumn.x1.q)={0} v(xsense.xcolumn.x1.qb)={vdd}
-.ic v(xsense.xcolumn.x2.q)={vdd} v(xsense.xcolumn.x2.qb)={0} v(xsense.xcolumn.x3.q)={0} v(xsense.xcolumn.x3.qb)={vdd}
-.ic v(xsense.xcolumn.x4.q)={vdd} v(xsense.xcolumn.x4.qb)={0} v(xsense.xcolumn.x5.q)={0} v(xsense.xcolumn.x5.qb)={vdd}
-.ic v(xsense.xcolumn.x6.q)={vdd} v(xsense.xcolumn.x6.qb)={0} v(xsense.xcolumn.x7.q)={0} v(xsense.xcolumn.x7.qb)={vdd}
-.ic v(xsense.xcolumn.x8.q)={vdd} v(xsense.xcolumn.x8.qb)={0} v(xsense.xcolumn.x9.q)={0} v(xsense.xcolumn.x9.qb)={vdd}
-.ic v(xsense.xcolumn.x10.q)={vdd} v(xsense.xcolumn.x10.qb)={0} v(xsense.xcolumn.x11.q)={0} v(xsense.xcolumn.x11.qb)={vdd}
-.ic v(xsense.xcolumn.x12.q)={vdd} v(xsense.xcolumn.x12.qb)={0} v(xsense.xcolumn.x13.q)={0} v(xsense.xcolumn.x13.qb)={vdd}
-.ic v(xsense.xcolumn.x14.q)={vdd} v(xsense.xcolumn.x14.qb)={0} v(xsense.xcolumn.x15.q)={0} v(xsense.xcolumn.x15.qb)={vdd}
+.ic v(xsense.x0.q)={vdd} v(xsense.x0.qb)={0} v(xsense.x1.q)={0} v(xsense.x1.qb)={vdd}
+.ic v(xsense.x2.q)={vdd} v(xsense.x2.qb)={0} v(xsense.x3.q)={0} v(xsense.x3.qb)={vdd}
+.ic v(xsense.x4.q)={vdd} v(xsense.x4.qb)={0} v(xsense.x5.q)={0} v(xsense.x5.qb)={vdd}
+.ic v(xsense.x6.q)={vdd} v(xsense.x6.qb)={0} v(xsense.x7.q)={0} v(xsense.x7.qb)={vdd}
+.ic v(xsense.x8.q)={vdd} v(xsense.x8.qb)={0} v(xsense.x9.q)={0} v(xsense.x9.qb)={vdd}
+.ic v(xsense.x10.q)={vdd} v(xsense.x10.qb)={0} v(xsense.x11.q)={0} v(xsense.x11.qb)={vdd}
+.ic v(xsense.x12.q)={vdd} v(xsense.x12.qb)={0} v(xsense.x13.q)={0} v(xsense.x13.qb)={vdd}
+.ic v(xsense.x14.q)={vdd} v(xsense.x14.qb)={0} v(xsense.x15.q)={0} v(xsense.x15.qb)={vdd}
 
 * the latch nodes hold less charge than the default tolerance of 1e-14 C, so the latch decided across
 * 0.1 ns steps and offset_mv moved by up to 2.7 mV. At 1e-15 it stays within 0.1 mV of a run at
@@ -116,12 +120,13 @@ rinjb injb xsense.xcolumn.blb {rinj}
 .options xtrtol=7 bypass=1 chgtol=1e-15
 .tran 50p {tstop} 0 1n
 .save v(sae) v(out) v(cal) v(cal_done) v(vbench) v(vrip) v(vsup)
-+ v(xsense.xcolumn.bl) v(xsense.xcolumn.blb) v(trim0) v(trim1) v(trim2) v(trim3)
++ v(xsense.bl) v(xsense.blb) v(trim0) v(trim1) v(trim2) v(trim3)
 
 .control
 set num_threads=1
 run
-let vd = v(xsense.xcolumn.bl) - v(xsense.xcolumn.blb)
+rusage all
+let vd = v(xsense.bl) - v(xsense.blb)
 let level = v(vrip) - v(vsup)
 meas tran vbus find v(vbench) at=1n
 meas tran ripple max level
@@ -134,6 +139,8 @@ let nt = 18
 * trip points, each supply level on its own
 let trip = vector(4)
 let flag = vector(4)
+let outer = 0
+let reach = 1
 let phase = 0
 while phase lt 2
   if phase = 0
@@ -151,6 +158,9 @@ while phase lt 2
   let foundlo = 0
   let triphi = 0
   let triplo = 0
+  let khi = 0
+  let klo = 0
+  let kend = first + count - 1
   let k = first
   while k lt first + count
     let trise = tclk*k + tclk/2
@@ -159,12 +169,28 @@ while phase lt 2
     meas tran dv find vd at=$&ts
     meas tran dec find v(out) at=$&tdec
     meas tran lv find level at=$&ts
+    if phase = 1
+      if k = first + 1
+        let reach = abs(dv)
+      end
+      if k = kend - 1
+        if abs(dv) lt reach
+          let reach = abs(dv)
+        end
+      end
+    end
     if lv ge 0
       if foundhi = 0
         if dec gt half
           if seenhi = 1
             let triphi = (dv + lasthi)/2
             let foundhi = 1
+            if khi = first
+              let outer = phase
+            end
+            if k = kend
+              let outer = phase
+            end
           else
             let triphi = dv
             let foundhi = 2
@@ -172,6 +198,7 @@ while phase lt 2
         end
       end
       let lasthi = dv
+      let khi = k
       let seenhi = 1
     else
       if foundlo = 0
@@ -179,6 +206,12 @@ while phase lt 2
           if seenlo = 1
             let triplo = (dv + lastlo)/2
             let foundlo = 1
+            if klo = first
+              let outer = phase
+            end
+            if k = kend
+              let outer = phase
+            end
           else
             let triplo = dv
             let foundlo = 2
@@ -186,6 +219,7 @@ while phase lt 2
         end
       end
       let lastlo = dv
+      let klo = k
       let seenlo = 1
     end
     let k = k + 1
@@ -200,6 +234,14 @@ while phase lt 2
     let triplo = triphi
     let foundlo = foundhi
   end
+  if phase = 1
+    if foundhi ne 1
+      let outer = 1
+    end
+    if foundlo ne 1
+      let outer = 1
+    end
+  end
   let trip[2*phase] = triphi
   let trip[2*phase+1] = triplo
   let flag[2*phase] = foundhi
@@ -207,12 +249,25 @@ while phase lt 2
   let phase = phase + 1
 end
 
-* a trip outside a ramp is reported at its end; the trimmed ramp ends with one coarse level on each side,
-* so a residual beyond its fine range is reported above the limit
+* a trip outside a ramp is reported at its end; the trimmed ramp ends with one coarse level on each side
+* so a residual beyond its fine range reads above the limit, but only while the fine range itself reaches
+* 8 mV. Should the gain fall short of the column's load, offset_mv is left unprinted, so the run fails.
 let untrimmed = max(abs(trip[0]), abs(trip[1]))*1000
 let residual = max(abs(trip[2]), abs(trip[3]))*1000
+let reachmv = reach*1000
 echo "untrimmed_mv = $&untrimmed"
-echo "offset_mv = $&residual"
+echo "trimmed_reach_mv = $&reachmv"
+let judged = 1
+if outer = 1
+  if reachmv lt 8
+    let judged = 0
+  end
+end
+if judged = 1
+  echo "offset_mv = $&residual"
+else
+  echo "trip beyond a trimmed ramp that reaches only $&reachmv mV"
+end
 let uhigh = trip[0]*1000
 let ulow = trip[1]*1000
 let thigh = trip[2]*1000

@@ -61,6 +61,9 @@ xload out 0 0 vbench vbench outl sky130_fd_sc_hd__inv_1
 
 * output latch starts opposite to the expected decision, so that out moves
 .ic v(out)={vdd*(dvset<0)} v(xsa.outb)={vdd*(dvset>0)}
+* the latch nodes hold less charge than the default tolerance of 1e-14 C, so trips moved by 1 to 3 mV
+* with the time step; this is the offset bench's tolerance
+.options chgtol=1e-15
 .tran 10p 4.5n 0 1n
 .save v(bl) v(blb) v(out) v(sae) v(dl) v(dlb)
 

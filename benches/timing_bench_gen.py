@@ -23,7 +23,7 @@ w = L.append
 L.extend(preamble("timing block, io and row decoder on estimated loads", "benches/timing_bench_gen.py"))
 w("xio clk a0 a1 a2 a3 a4 a5 di0 di1 di2 di3 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel")
 w("+ out0 out1 out2 out3 do_en do0 do1 do2 do3 vdd 0 ikat_io")
-w("xtim clk al0 al1 wel cal cal_done pre dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
+w("xtim clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
 w("xdec al2 al3 al4 al5 dec_en cal " + " ".join(f"wl{j}" for j in range(16)) + " vdd 0 ikat_row_decoder")
 w("")
 w("* clock, 80 ps edges through 100 ohm")
@@ -54,11 +54,13 @@ for b in range(4):
     w(f"rout{b} out{b}_src out{b} 100")
 w("")
 w("* control wires across the array, as in ikat_array")
-for node in ["pre", "sel0", "sel1", "sel2", "sel3", "wd_en", "sae"]:
+for node in ["pre0", "pre1", "pre2", "pre3", "pre_dl", "sel0", "sel1", "sel2", "sel3", "wd_en", "sae"]:
     w(f"cwire_{node} {node} 0 14f")
 w("")
-w("* bitline precharge, 16 columns of 3 devices, and 4 data-line precharges")
-w("xlpre 0 pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60")
+w("* bitline precharge, 4 columns of 3 devices on each line, and 4 data-line precharges")
+for k in range(4):
+    w(f"xlpre{k} 0 pre{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 m=4")
+w("xlpredl 0 pre_dl 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4")
 w("")
 w("* column select, 4 mux legs of 2 devices each")
 for k in range(4):
@@ -84,7 +86,7 @@ w(f".tran 10p {tstop:g}n 0 1n")
 w("")
 w(".control")
 w("set num_threads=1")
-w("save vdd#branch clk dec_en pre sae do_en wd_en sel0 sel1 sel2 sel3 do0 do1 do2 do3 out0 out1 out2 out3 vdd " + " ".join(f"wl{j}" for j in range(16)))
+w("save vdd#branch clk dec_en pre0 pre1 pre2 pre3 pre_dl sae do_en wd_en sel0 sel1 sel2 sel3 do0 do1 do2 do3 out0 out1 out2 out3 vdd " + " ".join(f"wl{j}" for j in range(16)))
 w("run")
 w("let h = 0.5*v(vdd)[0]")
 w("let lo = 0.1*v(vdd)[0]")
@@ -105,12 +107,21 @@ for k, c in enumerate(cycles):
         w(f"  echo {s} on in cycle {k}")
         w("  let gate_errors = gate_errors + 1")
         w("end")
-    w(f"let low = vecmin(v(pre)+v(vdd)*((time lt {t1:g}e-9)+(time gt {t2:g}e-9)))")
-    w("if low lt hi")
-    w(f"  echo pre off in cycle {k}")
-    w("  let gate_errors = gate_errors + 1")
-    w("end")
+    # a calibration firing releases column 0 and the data lines; every other line stays on
+    held = ["pre1", "pre2", "pre3"] + ([] if c[3] else ["pre0", "pre_dl"])
+    for line in held:
+        w(f"let low = vecmin(v({line})+v(vdd)*((time lt {t1:g}e-9)+(time gt {t2:g}e-9)))")
+        w("if low lt hi")
+        w(f"  echo {line} off in cycle {k}")
+        w("  let gate_errors = gate_errors + 1")
+        w("end")
     if c[3]:
+        for line in ["pre0", "pre_dl"]:
+            w(f"let low = vecmin(v({line})+v(vdd)*((time lt {t1:g}e-9)+(time gt {t2:g}e-9)))")
+            w("if low gt lo")
+            w(f"  echo {line} not released in calibration cycle {k}")
+            w("  let gate_errors = gate_errors + 1")
+            w("end")
         w(f"let low = vecmin(v(sel0)+v(vdd)*((time lt {rise(k) - 5:g}e-9)+(time gt {t2:g}e-9)))")
         w("if low lt hi")
         w(f"  echo sel0 off in cycle {k}")
@@ -123,7 +134,8 @@ for k, c in enumerate(cycles):
         w("end")
 w("")
 w("* event times from the clock pin")
-gaps = {"wl_sel": [], "sel_pre": [], "wd_pre": [], "sae_pre": [], "pre_wl": [], "pre_wd": [], "wl_wd": [], "do_en_sae": []}
+gaps = {"wl_sel": [], "sel_pre": [], "wd_pre": [], "wd_sel": [], "sae_pre": [], "wl_pre": [], "pre_wl": [], "pre_wd": [],
+        "wl_wd": [], "do_en_sae": []}
 for k in accepted:
     a, we = cycles[k][0], cycles[k][1]
     row, col = a >> 2, a & 3
@@ -133,9 +145,9 @@ for k in accepted:
     w(f"meas tran den{k} when v(dec_en)=$&h rise=1 {td}")
     w(f"meas tran wlon{k} when v(wl{row})=$&h rise=1 {td}")
     w(f"meas tran wloff{k} when v(wl{row})=$&h fall=1 {td}")
-    w(f"meas tran prf{k} when v(pre)=$&h fall=1 {td}")
-    w(f"meas tran prl{k} when v(pre)=$&lo fall=1 {td}")
-    w(f"meas tran pron{k} when v(pre)=$&h rise=1 {td}")
+    w(f"meas tran prf{k} when v(pre{col})=$&h fall=1 {td}")
+    w(f"meas tran prl{k} when v(pre{col})=$&lo fall=1 {td}")
+    w(f"meas tran pron{k} when v(pre{col})=$&h rise=1 {td}")
     w(f"meas tran seloff{k} when v(sel{col})=$&h fall=1 {td}")
     if we:
         w(f"meas tran wdon{k} when v(wd_en)=$&h rise=1 {td}")
@@ -147,11 +159,13 @@ for k in accepted:
         w(f"meas tran doenoff{k} when v(do_en)=$&h fall=1 {td}")
     gaps["wl_sel"].append(f"seloff{k}-wloff{k}")
     gaps["sel_pre"].append(f"pron{k}-seloff{k}")
+    gaps["wl_pre"].append(f"pron{k}-wloff{k}")
     gaps["pre_wl"].append(f"wlon{k}-prf{k}")
     if we:
         gaps["wd_pre"].append(f"pron{k}-wdoff{k}")
         gaps["pre_wd"].append(f"wdon{k}-prf{k}")
         gaps["wl_wd"].append(f"wdoff{k}-wloff{k}")
+        gaps["wd_sel"].append(f"seloff{k}-wdoff{k}")
     else:
         gaps["sae_pre"].append(f"pron{k}-saoff{k}")
         gaps["do_en_sae"].append(f"saoff{k}-doenoff{k}")
@@ -168,7 +182,8 @@ for k, c in enumerate(cycles):
         continue
     t = rise(k) + PERIOD / 2 - 0.5
     for b in range(4):
-        w(f"let level = vecmax(v(do{b})*(time ge {t - 0.05:g}e-9)*(time le {t:g}e-9))")
+        # interpolated, because a 1 ns maximum step can leave no time point in a short window
+        w(f"meas tran level find v(do{b}) at={t:g}e-9")
         if (expected_do >> b) & 1:
             w("if level lt hi")
         else:

@@ -149,3 +149,73 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - As R14, with the 2 ns setup of R16. The complement of the coming word is applied on the clock's
        falling edge, so the window adds no time-step event of its own.
      - as R14 and R16
+   * - R18
+     - Calibration fired each latch with its data lines clamped to ground, while a read fires it with them
+       released and floating, so the untrimmed trip and the trim step differ between the two and the code found
+       is not the code that serves reads.
+     - breaks sense_offset and ripple_offset on samples with a large offset
+     - In each calibration firing the timing block releases column 0's precharge and the data-line precharge at
+       the rising edge and fires sae at its read time, with the wordlines and write drivers off and sel0 held on
+       (cx = cal_done or cal opens the precharge window).
+     - ``timing`` (gate_errors: pre0 and pre_dl released and sae fired in calibration cycles, pre1 to pre3 held);
+       offset.offset_mv at every corner and sample, with and without ripple
+   * - R19
+     - During an access the unselected bitline pairs and, after sel fell, the selected pair floated with no DC
+       path, and ngspice's Newton iteration failed there, so a macro run at ss_0C_1v62 took 51 CPU minutes.
+     - nothing at ss judged in CI
+     - Column-selective precharge: each column has its own line, pre[i] = pre or not sel[i], so only the accessed
+       pair is released. The gates take the sel window and the decoded address directly, so the precharge lets go
+       before the wordline rises and returns with the window.
+     - cpu_s and iterations_per_point of the macro bench at every corner (README CPU table); ``half_select``
+   * - R20
+     - The delay line's nodes hold less charge than ngspice's default charge tolerance, so its falling edges
+       drifted by up to 0.9 ns and a do latch could lose its word across one long step.
+     - a read reverted in CI; the timing gaps carry numerical scatter
+     - The macro bench sets chgtol = 1e-15, and the precharge window of calibration ends at the sel tap, which
+       removed the longest chain of the line (its last edge was the one that drifted most).
+     - edge comparison of the macro deck against a reference run on one window (doc/notes.md); macro.errors at
+       every corner
+   * - R21
+     - The sense bench reported the trim as non-monotonic at ss_0C_1v62 while the notes said it was monotonic;
+       the bench ran at the default charge tolerance.
+     - a false claim, or sense_offset broken on unlucky samples
+     - The sense bench runs at chgtol = 1e-15, the offset bench's tolerance, and the trim sweep was rerun at
+       every corner.
+     - ``sense`` at every corner (doc/notes.md, with its tolerance)
+   * - R22
+     - On the column's own precharge line the data-line precharge would clamp the data lines through every access
+       at mux settings 1 to 3, so a write fails and a read loses most of its differential.
+     - breaks pattern and ripple_pattern
+     - The data-line precharge has its own line, pre_dl = not(win3 and (sel window or cal)), low in every access
+       and calibration firing; ikat_column_sense has a pre_dl port.
+     - macro.errors at every corner (mux-setting reads and writes of the pattern); ``timing`` gate_errors
+   * - R23
+     - The budget assumed 20 s an offset sample and 10 minutes a macro run before either was measured with every
+       change in place.
+     - nothing lands on a 2-core machine
+     - Each bench is timed at ss_0C_1v62 with the changes in place, the README's CPU table is set from those
+       runs, and a 2-core machine is stated not to land the whole CI.
+     - the README's CPU table, with iterations a point of the macro bench
+   * - R24
+     - With the selected precharge tied to its sel, the gap from the wordline falling to that precharge returning
+       shrinks, wd_en and sel left the same gate, and the bench measured the gap on the global pre line.
+     - a write's bitline clamped while its wordline is still on, unseen
+     - sel and the precharge window end one delay cell after wd_en, and wd_en starts only once pre_dl is low. The
+       macro bench measures both gaps on the accessed column's own pre line.
+     - macro.wl_pre_gap_ns and macro.wd_sel_gap_ns at every corner; pytest
+       test_gap_is_taken_on_the_accessed_column_line, test_wd_en_after_sel_gives_negative_gap
+   * - R25
+     - A half-selected cell keeps its bitlines clamped for the whole wordline pulse, which pulls its high node
+       further down than a floating line, least margin at sf_0C_1v62 under ripple.
+     - read stability of half-selected cells under ripple
+     - The clamp is kept. The low node of a half-selected cell is held by its own access device on the clamped
+       line, so the cell keeps its state while the high node stays above it; the bench measures both over a 4 ns
+       pulse.
+     - ``half_select`` (half_select_hold, a row of the project's own, at every corner with 0, 150 and 250 mV)
+   * - R26
+     - The controller's output buffers ran from a clean bench supply, so under ripple the trim, cal and cal_done
+       lines stood still while the amplifiers' supply moved.
+     - ripple rows judged on an easier case
+     - In the macro and offset benches the buffers take the rippled supply after the 2 ohm feed through a 0 V
+       source of their own, whose current is taken out of supply_ua.
+     - macro and offset benches with ripple_mv = 150 and 250

@@ -30,6 +30,17 @@ def compose(header, netlist, params):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def flat_probes(deck_text, netlist_text):
+    """Rename probes inside the drawn column (xsense.x0.q) to the extraction's flat names (xsense.x0_q), when the
+    netlist's ikat_column_sense is the flat extracted one."""
+    match = re.search(r"^\.subckt\s+ikat_column_sense\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("the netlist has no ikat_column_sense")
+    if re.search(r"^x\S*\s.*\bikat_(bitcell|sense_amp)\b", match.group(0), re.M | re.I):
+        return deck_text
+    return re.sub(r"\b(xsense)\.(x\w+)\.(\w+)", r"\1.\2_\3", deck_text)
+
+
 def inline(text):
     """Replace each `.include $ROOT/...` by the file's text, with $ROOT resolved inside it too."""
     lines = []
@@ -65,6 +76,21 @@ def run_ngspice(deck_text, folder):
     return cpu
 
 
+def newton_statistics(log_text):
+    """Transient iterations, accepted and rejected time points from the log of `rusage all`."""
+    found = {}
+    for key, name in (("iterations", "Transient iterations"), ("accepted", "Accepted timepoints"),
+                      ("rejected", "Rejected timepoints")):
+        match = re.search(rf"^{name}\s*=\s*(\d+)\s*$", log_text, re.M)
+        if not match:
+            raise BenchError(f"ngspice.log has no line '{name} = N'")
+        found[key] = int(match.group(1))
+    if found["accepted"] <= 0:
+        raise BenchError("ngspice.log reports no accepted time point")
+    found["per_point"] = found["iterations"] / found["accepted"]
+    return found
+
+
 def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
     """Square-wave delay that puts an edge on sae and, where the edge spacing allows, on the calibration sample.
 
@@ -86,11 +112,11 @@ def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
 # sae delay after the clock edge (ns) by corner, from the timing bench (benches/timing.sp, schematic); the
 # macro bench reports how many sense enables, write flips and calibration samples the edges reached
 SAE_DELAY_NS = {
-    "tt_25C_1v80": 0.856,
-    "ss_0C_1v62": 1.195,
-    "ff_85C_1v98": 0.685,
-    "fs_85C_1v98": 0.795,
-    "sf_0C_1v62": 1.042,
+    "tt_25C_1v80": 0.945,
+    "ss_0C_1v62": 1.396,
+    "ff_85C_1v98": 0.769,
+    "fs_85C_1v98": 0.883,
+    "sf_0C_1v62": 1.189,
 }
 
 
@@ -112,16 +138,23 @@ def main():
             corner = os.environ.get("SIGNOFF_CORNER", "")
             if corner not in SAE_DELAY_NS:
                 raise BenchError(f"no sae delay known for corner {corner!r}")
-            delay = ripple_delay_ns(SAE_DELAY_NS[corner])
+            # ripple_shift_ns moves the wave off the bench's own phase, for runs at other phases outside CI
+            shift = float(os.environ.get("SIGNOFF_RIPPLE_SHIFT_NS", "0") or 0)
+            delay = ripple_delay_ns(SAE_DELAY_NS[corner]) + shift
             params["ripple_delay"] = f"{delay:.4f}n"
             print(f"ripple_delay_ns = {delay:.4f}")
-        cpu += run_ngspice(compose(header, netlist, params), folder)
+        deck = flat_probes(compose(header, netlist, params), pathlib.Path(netlist).read_text())
+        cpu += run_ngspice(deck, folder)
+        newton = newton_statistics((folder / "ngspice.log").read_text(errors="replace"))
         figures, errors = macro_check.judge(raw.read(folder / "macro.raw"), record, vdd)
     except (BenchError, OSError, ValueError, macro_check.CheckError, raw.RawError) as error:
         print(f"macro_bench: {error}", file=sys.stderr)
         return 1
     macro_check.report(figures, errors)
     print(f"cpu_s = {cpu:.1f}")
+    print(f"iterations_per_point = {newton['per_point']:.2f}")
+    print(f"accepted_points = {newton['accepted']}")
+    print(f"rejected_points = {newton['rejected']}")
     return 0
 
 

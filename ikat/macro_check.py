@@ -144,36 +144,44 @@ def supply_current(vectors, record):
 
 
 def timing_gaps(vectors, record, vdd):
-    """Wordline off to sel and wd_en off to precharge on, smallest over every accepted access."""
+    """Gaps on the accessed column's own lines, smallest over every accepted access: wordline off to sel off,
+    wordline off to that column's precharge on, wd_en off to sel off in writes, and sel off to precharge on."""
     time = _need(vectors, "time")
     wl = [_need(vectors, f"wl{r}") for r in range(ROWS)]
     sel = [_need(vectors, f"sel{m}") for m in range(MUXES)]
+    pre = [_need(vectors, f"pre{m}") for m in range(MUXES)]
     wd_en = _need(vectors, "wd_en")
-    pre = _need(vectors, "pre")
     period = record["period_ns"] * 1e-9
     half = vdd / 2
-    gaps = {"wl_sel_gap_ns": [], "sel_pre_gap_ns": [], "wl_pre_gap_ns": [], "pre_return_ns": []}
+    gaps = {"wl_sel_gap_ns": [], "sel_pre_gap_ns": [], "wl_pre_gap_ns": [], "wd_sel_gap_ns": [], "pre_return_ns": []}
     for cycle in record["cycles"]:
         if cycle["kind"] not in "RW" or "precal" in cycle["tags"]:
             continue
         rise = cycle["rise_ns"] * 1e-9
         stop = rise + period
+        mux = cycle["mux"]
         wl_off = [last_crossing(time, w, half, -1, rise, stop) for w in wl]
         wl_off = [t for t in wl_off if t is not None]
-        select_off = [last_crossing(time, s, half, -1, rise, stop) for s in sel + ([wd_en] if cycle["kind"] == "W" else [])]
-        select_off = [t for t in select_off if t is not None]
-        if not wl_off or not select_off:
+        sel_off = last_crossing(time, sel[mux], half, -1, rise, stop)
+        if not wl_off or sel_off is None:
             continue
-        pre_off = first_crossing(time, pre, half, -1, rise - 0.5e-9, stop)
-        pre_on = first_crossing(time, pre, half, +1, pre_off, stop) if pre_off is not None else None
+        pre_off = first_crossing(time, pre[mux], half, -1, rise - 0.5e-9, stop)
+        pre_on = first_crossing(time, pre[mux], half, +1, pre_off, stop) if pre_off is not None else None
         if pre_on is None:
             continue
-        gaps["wl_sel_gap_ns"].append(max(select_off) - max(wl_off))
-        gaps["sel_pre_gap_ns"].append(pre_on - max(select_off))
+        gaps["wl_sel_gap_ns"].append(sel_off - max(wl_off))
+        gaps["sel_pre_gap_ns"].append(pre_on - sel_off)
         gaps["wl_pre_gap_ns"].append(pre_on - max(wl_off))
         gaps["pre_return_ns"].append(pre_on - rise)
+        if cycle["kind"] == "W":
+            wd_off = last_crossing(time, wd_en, half, -1, rise, stop)
+            if wd_off is None:
+                raise CheckError(f"wd_en does not fall in write cycle {cycle['cycle']}")
+            gaps["wd_sel_gap_ns"].append(sel_off - wd_off)
     if not gaps["wl_pre_gap_ns"]:
-        raise CheckError("no access shows a wordline pulse followed by the precharge")
+        raise CheckError("no access shows a wordline pulse followed by its column's precharge")
+    if not gaps["wd_sel_gap_ns"]:
+        raise CheckError("no write shows wd_en and sel falling")
     result = {name: min(values) * 1e9 for name, values in gaps.items() if name != "pre_return_ns"}
     result["pre_return_ns"] = max(gaps["pre_return_ns"]) * 1e9
     return result

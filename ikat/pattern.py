@@ -300,7 +300,7 @@ def stimulus(cycles):
 def cell_node(row, col):
     """Hierarchical name of a cell instance in the macro bench."""
     bit, mux = divmod(col, MUXES)
-    column_path = "xsense.xcolumn" if mux == 0 else f"xcol{mux}"
+    column_path = "xsense" if mux == 0 else f"xcol{mux}"
     return f"xmacro.xarray.xslice{bit}.{column_path}.x{row}"
 
 

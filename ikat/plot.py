@@ -34,7 +34,8 @@ def main(argv):
 
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     axes[0].plot(time_ns, vectors["clk"][keep], "k--", label="clk", linewidth=1)
-    for name in (wordline, "sae", "do0", "pre"):
+    precharge = f"pre{cycle['mux']}"
+    for name in (wordline, "sae", "do0", precharge):
         axes[0].plot(time_ns, vectors[name][keep], label=name, linewidth=1)
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right", fontsize=7, ncol=5)

@@ -18,20 +18,25 @@ def write(block, lines):
 def bit_slice():
     wl = names("wl", ROWS)
     write("ikat_bit_slice", [
-        f".subckt ikat_bit_slice {wl} pre {names('sel', MUXES)} d wd_en sae cal {names('trim', 4)} out vdd vss",
-        f"xsense {wl} pre sel0 dl dlb d wd_en sae cal {names('trim', 4)} out vdd vss ikat_column_sense",
-        *[f"xcol{m} {wl} pre sel{m} dl dlb vdd vss ikat_column" for m in range(1, MUXES)],
+        f".subckt ikat_bit_slice {wl} {names('pre', MUXES)} pre_dl {names('sel', MUXES)} d wd_en sae cal "
+        f"{names('trim', 4)} out vdd vss",
+        f"xsense {wl} pre0 pre_dl sel0 dl dlb d wd_en sae cal {names('trim', 4)} out vdd vss ikat_column_sense",
+        *[f"xcol{m} {wl} pre{m} sel{m} dl dlb vdd vss ikat_column" for m in range(1, MUXES)],
+        "",
+        "* data lines across the three undrawn columns of the bit, about 25 um of metal1 each",
+        "cwire_dl dl vss 5f",
+        "cwire_dlb dlb vss 5f",
         ".ends ikat_bit_slice",
     ])
 
 
 def array():
     wl = names("wl", ROWS)
-    wires = ["pre", *[f"sel{m}" for m in range(MUXES)], "wd_en", "sae", "cal"]
+    wires = [*[f"pre{m}" for m in range(MUXES)], "pre_dl", *[f"sel{m}" for m in range(MUXES)], "wd_en", "sae", "cal"]
     write("ikat_array", [
-        f".subckt ikat_array {wl} pre {names('sel', MUXES)} {names('d', BITS)} wd_en sae cal "
+        f".subckt ikat_array {wl} {names('pre', MUXES)} pre_dl {names('sel', MUXES)} {names('d', BITS)} wd_en sae cal "
         f"{names('trim', 4 * BITS)} {names('out', BITS)} vdd vss",
-        *[f"xslice{b} {wl} pre {names('sel', MUXES)} d{b} wd_en sae cal {names('trim', 4, 4 * b)} out{b} vdd vss "
+        *[f"xslice{b} {wl} {names('pre', MUXES)} pre_dl {names('sel', MUXES)} d{b} wd_en sae cal {names('trim', 4, 4 * b)} out{b} vdd vss "
           "ikat_bit_slice" for b in range(BITS)],
         "",
         "* control wires across sixteen columns, about 70 um of metal1 at 0.2 fF/um",
@@ -47,9 +52,10 @@ def macro():
         f"cal cal_done {names('out', BITS)} vdd vss",
         f"xio clk {names('a', 6)} {names('di', BITS)} we {names('al', 6)} {names('dil', BITS)} wel "
         f"{names('out', BITS)} do_en {names('do', BITS)} vdd vss ikat_io",
-        "xtiming clk al0 al1 wel cal cal_done pre dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd vss ikat_timing",
+        f"xtiming clk al0 al1 wel cal cal_done {names('pre', MUXES)} pre_dl dec_en {names('sel', MUXES)} "
+        "wd_en sae do_en vdd vss ikat_timing",
         f"xdecoder al2 al3 al4 al5 dec_en cal {wl} vdd vss ikat_row_decoder",
-        f"xarray {wl} pre {names('sel', MUXES)} {names('dil', BITS)} wd_en sae cal {names('trim', 16)} "
+        f"xarray {wl} {names('pre', MUXES)} pre_dl {names('sel', MUXES)} {names('dil', BITS)} wd_en sae cal {names('trim', 16)} "
         f"{names('out', BITS)} vdd vss ikat_array",
         ".ends ikat_macro",
     ])

@@ -45,6 +45,12 @@ def nor2(name, a, b, y, wn, wp):
             n(name + "na", y, a, "vss", wn), n(name + "nb", y, b, "vss", wn)]
 
 
+def nor3(name, a, b, c, y, wn, wp):
+    return [p(name + "pa", name + "_s1", a, "vdd", wp), p(name + "pb", name + "_s2", b, name + "_s1", wp),
+            p(name + "pc", y, c, name + "_s2", wp),
+            n(name + "na", y, a, "vss", wn), n(name + "nb", y, b, "vss", wn), n(name + "nc", y, c, "vss", wn)]
+
+
 def oai21(name, a1, a2, b1, y, wn, wp, wpb):
     # y = not((a1 or a2) and b1)
     return [p(name + "pa1", name + "_s", a1, "vdd", wp), p(name + "pa2", y, a2, name + "_s", wp),

@@ -42,7 +42,7 @@ def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(
     access_by_cycle = access_by_cycle or {}
     dv_by_cycle = dv_by_cycle or {}
     predecode_by_cycle = predecode_by_cycle or {}
-    names = ["clk", "cal", "cal_done", "sae", "pre", "wd_en", "dec_en", "isupply", "ripple"]
+    names = ["clk", "cal", "cal_done", "sae", "wd_en", "dec_en", "isupply", "ripple"]
     names += [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)]
     sig = {name: Signal() for name in names}
     for b in range(4):
@@ -54,7 +54,8 @@ def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(
         sig[f"q{r}"] = Signal()
     for m in range(4):
         sig[f"sel{m}"] = Signal()
-    sig["pre"] = Signal(vdd)
+    for m in range(4):
+        sig[f"pre{m}"] = Signal(vdd)
 
     cal_start = (rec["first_rise_ns"] + period / NS * rec["reset_cycles"]) * NS - 5 * NS
     cal_end = (rec["first_rise_ns"] + period / NS * (rec["reset_cycles"] + rec["cal_cycles"] - 1)) * NS + 12 * NS
@@ -88,11 +89,11 @@ def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(
                 sig[f"pa{i}"].step(when, vdd * (row & 3 == i), ramp=PREDECODE_RAMP)
                 sig[f"pb{i}"].step(when, vdd * (row >> 2 == i), ramp=PREDECODE_RAMP)
         sig["dec_en"].pulse(rise + DEC_EN_DELAY, rise + 2.5 * NS, vdd)
-        sig["pre"].pulse(rise + 0.1 * NS, rise + 3.8 * NS, 0.0)
+        sig[f"pre{cycle['mux']}"].pulse(rise + 0.1 * NS, rise + 3.8 * NS, 0.0)
         sig[f"wl{cycle['row']}"].pulse(rise + 0.45 * NS, rise + 3.0 * NS, vdd)
         sig[f"sel{cycle['mux']}"].pulse(rise + 0.3 * NS, rise + 3.4 * NS, vdd)
         if kind == "W":
-            sig["wd_en"].pulse(rise + 0.3 * NS, rise + 3.4 * NS, vdd)
+            sig["wd_en"].pulse(rise + 0.3 * NS, rise + 3.2 * NS, vdd)
             written.add(word)
             reads[word] = 0
             if cycle["mux"] == 0:

@@ -31,6 +31,7 @@ def test_clean_record_has_known_figures(rec, clean):
     assert figures["wl_sel_gap_ns"] == pytest.approx(0.4, abs=0.01)
     assert figures["sel_pre_gap_ns"] == pytest.approx(0.4, abs=0.01)
     assert figures["wl_pre_gap_ns"] == pytest.approx(0.8, abs=0.01)
+    assert figures["wd_sel_gap_ns"] == pytest.approx(0.2, abs=0.01)
     assert figures["pre_return_ns"] == pytest.approx(3.825, abs=0.005)
     assert figures["predecode_margin_ns"] == pytest.approx(1.415, abs=0.01)
     assert figures["ripple_edges"] == 0
@@ -98,6 +99,47 @@ def test_precharge_before_wordline_off_gives_negative_gap(rec, clean):
     vectors["wl3"] = late
     gaps = macro_check.timing_gaps(vectors, rec, 1.8)
     assert gaps["wl_pre_gap_ns"] < 0
+
+
+def _accesses(rec):
+    return [c for c in rec["cycles"] if c["kind"] in "RW" and "precal" not in c["tags"]]
+
+
+def test_gap_is_taken_on_the_accessed_column_line(rec, clean):
+    time = clean["time"]
+    mux0 = [c["rise_ns"] * 1e-9 for c in _accesses(rec) if c["mux"] == 0]
+    # an idle column's line pulsing and returning at 2 ns does not count
+    idle = np.array(clean["pre1"])
+    for rise in mux0:
+        idle[(time >= rise + 0.1e-9) & (time <= rise + 2.0e-9)] = 0.0
+    gaps = macro_check.timing_gaps(dict(clean, pre1=idle), rec, 1.8)
+    assert gaps["wl_pre_gap_ns"] == pytest.approx(0.8, abs=0.01)
+    # the accessed column's own line returning at 2 ns, before its wordline falls at 3 ns, does
+    own = np.array(clean["pre0"])
+    for rise in mux0:
+        own[(time >= rise + 2.0e-9) & (time <= rise + 4.0e-9)] = 1.8
+    gaps = macro_check.timing_gaps(dict(clean, pre0=own), rec, 1.8)
+    assert gaps["wl_pre_gap_ns"] == pytest.approx(-1.0, abs=0.06)
+
+
+def test_wd_en_after_sel_gives_negative_gap(rec, clean):
+    vectors = dict(clean)
+    time = vectors["time"]
+    late = np.zeros_like(time)
+    for c in _accesses(rec):
+        if c["kind"] == "W":
+            rise = c["rise_ns"] * 1e-9
+            late[(time >= rise + 0.3e-9) & (time <= rise + 3.6e-9)] = 1.8
+    vectors["wd_en"] = late
+    gaps = macro_check.timing_gaps(vectors, rec, 1.8)
+    assert gaps["wd_sel_gap_ns"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_missing_precharge_line_fails(rec, clean):
+    vectors = dict(clean)
+    del vectors["pre2"]
+    with pytest.raises(macro_check.CheckError):
+        macro_check.timing_gaps(vectors, rec, 1.8)
 
 
 def test_predecode_margin_has_known_value(rec, clean):

@@ -25,16 +25,20 @@ must be valid from 2 ns before the rising edge to 0.3 ns after it. Bit b of a wo
 ## Operation
 
 At rest every bitline and data-line pair is held at ground, the row decoder is precharged and the sense
-amplifiers are reset. At the rising edge of clk the precharge is released and one wordline rises for a
-self-timed pulse. In a read, the cell's high node pulls one bitline of each pair up through its access device,
-the mux leg passes the pair to the bit's data lines, and sae fires the latch. Its decision is held in an output
-latch and passed to do through a latch that is open only in accepted reads. That latch closes one delay cell
-before sae falls, so it has closed before the amplifier resets. In a write, the write driver drives
-the data lines full swing. The wordline falls first, then sel and wd_en, then the precharge returns, all in the
-high half of clk, so the bitlines rest at ground whether the clock stops high or low.
+amplifiers are reset. Each column has a precharge line of its own. At the rising edge of clk the accessed
+column of each bit and its data lines are released, while the other three columns stay clamped, and one
+wordline rises for a self-timed pulse. In a read, the cell's high node pulls one bitline of each pair up through
+its access device, the mux leg passes the pair to the bit's data lines, and sae fires the latch. The wordline of
+a read ends once sae has fired. The decision is held in an output latch and passed to do through a latch that
+is open only in accepted reads. That latch closes one delay cell before sae falls, so it has closed before the
+amplifier resets. In a write, the write driver drives the data lines full swing once their precharge has let
+go. The wordline falls first, then wd_en, then sel, and the accessed column's precharge returns with sel, all in
+the high half of clk, so the bitlines rest at ground whether the clock stops high or low.
 
 Calibration starts two falling edges after rst_n rises. While cal is high every wordline and write driver is
-off, the precharge stays on and mux leg 0 is on, so each latch decides on its offset and trim alone. The four
+off and mux leg 0 is on. Each firing runs the read's own sequence: column 0 and the data lines are released at
+the rising edge and sae fires at its read time, so each latch decides on its offset and trim alone, with its
+inputs floating as in a read. The four
 codes are searched in parallel from the most significant bit down, each trial taking the majority of five
 firings. The controller samples the held output latches at the falling edge of clk and changes the codes
 there. After the last bit it raises cal_done, and accesses are accepted from the next rising edge. Calibration
@@ -42,8 +46,9 @@ takes 23 clock cycles from the release of rst_n.
 
 ## Sense amplifier trim
 
-The trim bank holds switched MOS capacitors of 1, 2, 4 and 8 units on the latch output that rises for a 1. The
-other output carries 7.5 units of the same devices, and half a unit more while cal is high. More capacitance on
+The trim bank holds switched MOS capacitors of 1, 2, 4 and 8 units on the latch output that rises for a 1. A
+unit is a 0.84/0.15 um pfet varactor, about 0.8 fF between its states. The other output carries 7.5 units of
+the same devices, and half a unit more while cal is high. More capacitance on
 the trimmed output moves the decision toward 0, so the search keeps a trial bit while the latch still reads 1
 with both inputs at ground. The half unit that is removed when cal falls centres the residual of the binary
 search within half a step.
@@ -66,29 +71,46 @@ off driver's leakage from vdd. The bare-cell benches of `benches/design.toml` gi
 | write flip after the wordline | sf_0C_1v62 | 0.57 ns |
 | stored-low node after 50 us, wordline off, bitlines at ground | fs_85C_1v98 | 23 mV |
 
+## Layout
+
+One column with its sense amplifier (ikat_column_sense) is drawn by `layout/ikat_column_sense.tcl` from the
+kit's device generators: sixteen cells under ordinary logic rules, the precharge and equalizer, one mux leg,
+the write driver, and the amplifier with its input pair in common centroid (fingers ABBA ABBA) and its trim and
+fixed banks mirrored about the latch. It passes DRC, LVS and extraction in `signoff/ikat_column_sense.toml`
+and covers 3008 um2 (ikat_column_sense.area_um2). The four drawn columns of the macro are simulated from this
+extraction (capacitance only); the twelve other columns stay schematics with estimated bitline wire.
+
+![The drawn column](column_layout.png)
+
 ## Results
 
-The figures are from schematics; no block is drawn yet. The README gives the whole table with the runs that
-made it. In short, at the five locked corners without ripple:
+The figures come from the clean-clone CI run of commit 2233e51 (`signoff run`, the four drawn columns from
+their extraction, the rest from schematics). The README gives the whole table. At the five locked corners
+without ripple:
 
 | Figure | Worst | Where | Limit |
 |---|---|---|---|
-| pattern errors | 0 | every corner (ss_0C_1v62 from signoff sim) | 0 |
-| read access, clk to do within 10% of its rail | 2.86 ns | ss_0C_1v62 (signoff sim) | 5 ns (stretch 3.5 ns) |
-| bitline differential at sae, fifteen opposite cells | 250 mV | fs_85C_1v98 | at least 60 mV |
-| supply current, alternating writes and reads | 134 uA | tt_25C_1v80 | 200 uA |
-| offset after calibration, 12 samples | 5.71 mV | ff_85C_1v98 | 8 mV |
-| offset before calibration, 12 samples | 14.6 mV | fs_85C_1v98 | reported |
-| stored-low node after 50 us at 85 C | 23 mV | fs_85C_1v98 | 0.3 V |
+| pattern errors, also with 150 and 250 mV of ripple | 0 | every corner | 0 |
+| read access, clk to do within 10% of its rail | 3.84 ns | ss_0C_1v62 | 5 ns (stretch 3.5 ns) |
+| read access with 150 mV of ripple | 4.36 ns | ss_0C_1v62 | reported |
+| bitline differential at sae, fifteen opposite cells | 150 mV | fs_85C_1v98 | at least 60 mV |
+| bitline differential of the drawn column alone | 111 mV | ss_0C_1v62 | at least 60 mV |
+| supply current, alternating writes and reads | 198.6 uA | tt_25C_1v80 | 200 uA |
+| offset after calibration, 12 samples | 5.13 mV | tt_25C_1v80 | 8 mV |
+| offset after calibration, 150 mV of ripple, 6 samples | 6.50 mV | ss_0C_1v62 | 8 mV |
+| offset before calibration, 12 samples | 27.3 mV | fs_85C_1v98 | reported |
+| stored-low node after 50 us at 85 C | 17 mV | fs_85C_1v98 | 0.3 V |
 
-With 150 mV of supply ripple one read at sf_0C_1v62 failed (its do fell back as sae fell), and one offset
-sample at ff_85C_1v98 kept 15.65 mV. Both rows are open in `signoff/pending`, as are the rows whose runs at
-ss_0C_1v62 exceed the macro bench's time-out in CI.
+Two stretch goals are missed at ss_0C_1v62: the read access (3.84 ns against 3.5 ns), because the drawn latch
+resolves about 2.5 times slower than its schematic, and the offset with 250 mV of ripple (8.27 mV against
+8 mV, one of six samples).
 
 ![A read at tt_25C_1v80](read_tt.png)
 
 The plot shows a read of row 0 at tt_25C_1v80 while the other fifteen cells of its column hold the opposite
-data (macro bench, `signoff sim`, schematic, cycle 32, written by `make plot`).
+data (macro bench, `signoff sim` of commit 2233e51 with the column extracted, cycle 32, written by `make plot`).
+The wordline falls once sae has fired; both bitlines then rise together by the amplifier's kickback, after the
+decision.
 
 ## Verification
 
@@ -117,4 +139,7 @@ the precharge returns, the margin from the last predecode line settling to dec_e
 supply edges reached sae, a write's flip and a calibration sample. The offset bench simulates one column with
 its amplifier, the mux legs of the other three columns, the timing block and the controller, measures the
 trip point of the amplifier before and after calibration by ramps of differential on the selected bitlines,
-and prints the time from the controller's sample to the next change of the latch that it reads.
+and prints the time from the controller's sample to the next change of the latch that it reads. The
+half-select bench holds one cell's bitlines on their precharge through a 4 ns wordline pulse on the low level
+of the ripple wave and checks that it keeps its data, and the column bench reads the drawn column alone in each
+polarity with the other fifteen cells opposite, sae at the shortest wordline-to-sae interval of the timing block.

@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building the macro, with its cause and the fix. Figures name the bench and
-corner that produced them. All figures are from schematics; nothing is drawn yet.
+corner that produced them. Sections before the one on the drawn column are from schematics.
 
 ## Bitcell
 
@@ -306,3 +306,181 @@ the bench's 90-minute time-out, and an offset sample took about 2 minutes. Fix: 
 minutes, which the runs at ss_0C_1v62 exceed. The whole `.ci/run` in a clean clone of commit 3a4a0cb with an
 empty HOME then took 71 minutes on 8 cores and ended in SIGNOFF OPEN. The CPU budgets are still not met
 (ci_time in signoff/pending).
+
+## Column-selective precharge and the drawn column (session 5)
+
+Figures in this section come from `signoff sim` runs of this session, one ngspice thread each, with the
+column extracted from its layout where the macro is named, and from schematics otherwise.
+
+**Newton failures on floating bitlines (fixed).** The entries 'A macro run at ss_0C_1v62 needs three times the
+Newton iterations' and 'Macro bench over its CPU budget' above are closed by the column-selective precharge.
+Each column has its own line, pre[i] = pre or not sel[i], so the twelve unselected pairs stay clamped through
+an access, and the data lines have their own line pre_dl. A whole macro run on the extracted column now takes
+5.2 to 5.5 Newton iterations an accepted point at every corner run, against 17 at tt_25C_1v80 and 27 in access
+cycles at ss_0C_1v62 before, and 595 to 672 CPU seconds at ss_0C_1v62 (other simulations on the machine)
+against 3091.
+
+**Precharge released after the wordline rose (fixed).** The first cut formed pre[i] from sel[i], which comes
+two gates after the sel window. At tt_25C_1v80 the accessed column's precharge let go 0.45 ns after the edge,
+after its wordline rose at 0.43 ns, and wd_en rose 0.18 ns before it (timing, gap_pre_wl_ns -0.02 ns,
+gap_pre_wd_ns -0.18 ns). Fix: the column gates take the sel window and the decoded address directly, and wd_en
+waits for pre_dl to fall. The precharge now lets go 0.11 to 0.25 ns before the wordline and 0.07 to 0.17 ns
+before wd_en at the five corners. The accessed column's precharge returns with the sel window, 0.19 to 0.29 ns
+before sel itself falls (sel_pre_gap_ns is negative by design), which only clamps the data lines through the
+open mux leg after wd_en has fallen.
+
+**Calibration on the read's sequence.** The precharge window is also opened while cal is high (cx = cal_done or
+cal), so each calibration firing releases column 0 and the data lines at the rising edge and fires sae at its
+read time with the wordlines and wd_en off. The timing bench checks that pre0 and pre_dl fall and pre1 to pre3
+stay high in its calibration cycles (gate_errors = 0 at every corner).
+
+**Delay-line edges against a reference run (R20).** Over 0 to 700 ns of the macro deck at tt_25C_1v80
+(extracted column; reset, calibration and ten accesses), every saved edge of sae, wd_en, dec_en, pre0 to pre3,
+sel0 to sel3, the wordlines and do was compared with a run at reltol = 1e-3, chgtol = 1e-15 and no bypass:
+
+| Setting | CPU s | Accepted points | Iterations a point | Largest edge shift |
+|---|---|---|---|---|
+| reference (reltol 1e-3, chgtol 1e-15, no bypass) | 362 | 9024 | 5.19 | |
+| bench (reltol 2e-3, chgtol 1e-15, bypass) | 195 | 6333 | 5.11 | 0.121 ns, pre0 rising in a calibration firing; 0.045 ns in accesses |
+| default chgtol (1e-14) | 147 | 3389 | 5.96 | 0.415 ns (sel0 falling in an access 0.414 ns) |
+
+The bench keeps chgtol = 1e-15. A first run with the calibration window ending at a tap four cells further on
+gave 0.154 ns on that edge, which is why the precharge window now ends at the sel tap. The one edge above 0.1 ns
+is the precharge's return after a calibration firing, about 2 ns after the latch has decided; it stays listed
+in `signoff/pending` (delay_line_edges).
+
+**Supply current on the drawn column.** With the unselected pairs clamped, the sixteen cells of the accessed
+row draw their read current into grounded bitlines for the whole wordline pulse. On the schematic supply_ua at
+tt_25C_1v80 was 191 uA, and on the first extraction 215 uA, the extra coming from the amplifier's wiring
+(o1 and o2 22 to 25 fF each). Fixes, in order: a read's wordline ends once sae has fired (1.53 ns after the edge
+against 2.5 ns at tt_25C_1v80 in the timing bench), 201 uA; then smaller precharge gates and window drivers
+(timing bench supply 106 to 101 uA), 197 uA. Writes keep the whole pulse, which the cell's write at
+fs_85C_1v98 needs.
+
+**Drawn amplifier slower than its schematic, open.** On the extraction a trip test gave sae to out of 1.19 ns
+against 0.48 ns on the schematic at tt_25C_1v80, and the macro's access at ss_0C_1v62 went from 2.79 ns
+(schematic) to 3.72 ns, over the 3.5 ns stretch limit. The latch outputs carry 22.4 fF (o1) and 25.4 fF (o2)
+of wire, because the 19-unit trim and fixed banks sit in the same row as the latch. The wire also dilutes the
+trim: the offset bench's step on the extracted amplifier is about 0.5 to 2.5 mV at tt_25C_1v80, ss_0C_1v62 and
+sf_0C_1v62, against 2.8 to 5.6 mV on the schematic, which leaves a range of about 11 mV each way at
+sf_0C_1v62. A second cut folded the banks into a row of their own and put the latch on the axis: o1 and o2
+came to 16.3 fF each and their coupling to the data lines became symmetric, but sae to out moved by only 10 ps
+in a scratch trip test, saeb then coupled 1.42 fF to o2 against 0.79 fF to o1, and the offset bench at
+sf_0C_1v62 left seven of twelve samples at code 15 with residuals of 8.45 and 18.12 mV (samples 2 and 5). That
+cut was not kept. Each 19-unit bank costs about 6.6 fF on its output by itself, so a faster latch needs larger
+trim units with fewer of them, or the banks across the latch from each other at equal distance.
+
+**Timing bench do check.** The do levels were read as the largest value in a 50 ps window, which after the
+1 ns maximum step often held no time point, so the bench reported 8 to 10 do errors at tt_25C_1v80 and
+ss_0C_1v62 where do was right. The level is now interpolated (meas find at), and do_errors is 0.
+
+**Half-selected cells (R25).** `make half-select` holds the bitlines of one cell on their precharge for a 4 ns
+wordline pulse (longer than any pulse of the timing block) on the low level of the ripple wave:
+
+| Corner | high node, 0 / 150 / 250 mV (V) | above vdd minus the driver threshold (V) | high node above low node (V) |
+|---|---|---|---|
+| tt_25C_1v80 | 1.485 / 1.369 / 1.279 | 0.640 / 0.600 / 0.559 | 1.424 / 1.333 / 1.267 |
+| ss_0C_1v62 | 1.309 / 1.141 / 0.771 | 0.703 / 0.610 / 0.291 | 1.275 / 1.126 / 0.812 |
+| ff_85C_1v98 | 1.655 / 1.558 / 1.490 | 0.512 / 0.490 / 0.473 | 1.567 / 1.500 / 1.448 |
+| fs_85C_1v98 | 1.714 / 1.624 / 1.562 | 0.533 / 0.519 / 0.507 | 1.613 / 1.552 / 1.510 |
+| sf_0C_1v62 | 0.986 / 0.558 / 0.360 | 0.419 / 0.066 / -0.082 | 0.983 / 0.601 / 0.439 |
+
+No cell flipped. At sf_0C_1v62 with 250 mV of ripple the high node falls 82 mV below the point where the
+opposite driver starts to conduct, but the low node is held at ground by its own access device on the clamped
+line, so the cell keeps a split of 0.44 V and recovers when the wordline falls. The bench is also a row of the
+project's own (half_select_hold) at every corner and ripple level.
+
+**Layout of the column.** The script places every device from the kit's generators in one pmos row over one
+nmos row, with a second pmos row for the amplifier's banks, metal1 stubs, one metal2 track a net in each
+channel and metal3 straps between channels. Failures met on the way: a channel left 200 um up because the
+pmos-row offset was missing from its height (area 40474 um2); via1 without metal2 enclosure where a 0.14 um
+track is narrower than the via (a 0.26 by 0.32 um pad); notches of 0.12 um between a device's two pads after
+widening them sideways (pads extended vertically instead); nwell notches where the generator's well reaches
+0.01 um past the row's well (0.5 um margin); a via1 and a via2 of one net 0.045 um apart (pads merged). The
+bench's `.control` section could not use vdd as a vector and lost measures across `reset`, and signoff supplies
+only the extracted cell, so benches/column.sp includes the precharge and mux leg of the undrawn columns itself.
+On the extraction bl carries 11.8 fF to ground against 6.5 fF on blb, which is why the column bench's two reads
+differ by about 5 mV.
+
+**Corner crossings.** `make crossings` ran cell_read, cell_write, cell_hold, half_select, sense, timing and
+decoder once at each crossing (schematics). No block failed:
+
+| Crossing | cell_read margin (V) | write flip (ns) | cell_hold low (V) | half_select split (V) | trim step (mV), monotonic | sae after wordline (ns) | smallest timing gap (ns) | decoder setup margin (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 0.690 | 1.071 | 0.0117 | 1.321 | 4.47 to 5.44, yes | 0.813 | 0.144 (pre to wd_en) | 0.400 |
+| ff, 1.62 V, 85 C | 0.610 | 0.726 | 0.0086 | 1.273 | 4.81 to 5.91, yes | 0.544 | 0.094 (pre to wd_en) | 0.626 |
+| ff, 1.98 V, 0 C | 0.676 | 0.446 | 0.0223 | 1.534 | 6.71 to 7.92, yes | 0.370 | 0.080 (pre to wd_en) | 0.739 |
+| fs, 1.62 V, 0 C | 0.725 | 0.714 | 0.0098 | 1.297 | 4.00 to 4.58, yes | 0.589 | 0.121 (pre to wd_en) | 0.579 |
+| sf, 1.98 V, 85 C | 0.647 | 0.664 | 0.0152 | 1.562 | 6.71 to 9.33, yes | 0.483 | 0.095 (pre to wd_en) | 0.661 |
+
+The sense bench runs at chgtol = 1e-15. At ff with 1.98 V and 0 C sae comes 0.370 ns after the wordline,
+earlier than at any locked corner (0.412 ns at ff_85C_1v98), so the column bench's 0.402 ns does not cover that
+crossing. At sf with 1.98 V and 85 C the largest trim step is 9.33 mV, so a residual of up to 4.7 mV is
+possible there before mismatch. The trim units are pfet_01v8 devices of the same model section as the
+transistors around them, and the kit gives them no corner of their own, so they cannot be set against the
+transistors at opposite extremes; the cap corners of the locked slow and fast corners move only the kit's
+passive devices, which the design does not use.
+
+**Offset bench on the extracted column.** The bench injects the differential through 1 Mohm onto the selected
+bitlines, and its gain (differential per volt of source) was set for the schematic column. On the extraction
+it is about three times higher (ss_0C_1v62 81, sf_0C_1v62 94, tt_25C_1v80 115, fs_85C_1v98 127, ff_85C_1v98
+149), because of the wire and the coupling between the lines of each pair (bl to blb 4.5 fF, dl to dlb
+7.6 fF). With the old gain the fine trimmed ramp covered only about 3 mV, and trip points beyond it were
+reported at its end, about 7 mV, which would have passed. The gains are now 85, 115 and 140 by supply, the fine
+ramp reaches at least 9 mV at every corner, and the bench prints trimmed_reach_mv and leaves offset_mv out
+(so the run fails) when the trip lies beyond a fine ramp that reaches less than 8 mV. All offset figures run at
+chgtol = 1e-15.
+
+**Controller buffers on the rippled supply (R26).** In the offset and macro benches the controller's output
+buffers take the supply after the 2 ohm feed through a 0 V source of their own. At ff_85C_1v98 with 150 mV,
+sample 5, trim3, cal and cal_done follow vdd to 1.905 V on the low level and 2.055 V on the high, and the
+buffers' quiescent current is 67 to 172 nA. That sample, 15.65 mV before, gives 1.08 mV (code 11). On the
+first extraction of the column, with the timing block and fine ramp of commit f3f94e2, all 120 offset runs
+met their rows: sense_offset at most 4.78 mV (sf_0C_1v62,
+sample 2), ripple_offset at most 4.53 mV (ss_0C_1v62, sample 5) and 6.57 mV with 250 mV (ss_0C_1v62, sample 4).
+
+**Trim monotonic at the latch's tolerance (R21).** The sense bench, now at chgtol = 1e-15, finds the trim
+monotonic at every corner (schematic amplifier, the bench's own loads), so the three non-monotonic codes
+reported at ss_0C_1v62 came from the default charge tolerance:
+
+| Corner | step, least to largest (mean), mV | cal half unit, mV | trip, lines floating, mV | trip, lines clamped, mV |
+|---|---|---|---|---|
+| tt_25C_1v80 | 5.01 to 6.00 (5.64) | -2.94 | 21.9 | 38.6 |
+| ss_0C_1v62 | 2.93 to 3.51 (3.24) | -2.03 | 11.4 | 21.1 |
+| ff_85C_1v98 | 8.15 to 9.50 (9.00) | -3.61 | 37.0 | 79.3 |
+| fs_85C_1v98 | 8.45 to 11.36 (9.79) | -5.42 | 36.1 | 64.5 |
+| sf_0C_1v62 | 2.58 to 2.93 (2.76) | -1.40 | 10.5 | 22.0 |
+
+The trips are the bench's own at code 12 with cal on. The steps at ff_85C_1v98 and fs_85C_1v98 exceed the
+plan's 3 to 6 mV, and at sf_0C_1v62 and ss_0C_1v62 the range falls short of 4.5 sigma of the schematic
+amplifier. Calibration now fires with the lines floating, as a read does, so the clamped figure no longer
+enters the code.
+
+**Offset bench cost, open.** One sample at ss_0C_1v62 run alone takes about 54 CPU seconds (53.6 and 53.4 s for
+samples 1 and 2), against the 44 s budget, at 5.5 Newton iterations an accepted point. Calibration firings cost
+no more than reads (204 against 212 points a cycle). About 36% of each cycle's points fall in the 3 ns after the
+falling clock edge and 58% in the 4.5 ns after the rising edge, where the delay line runs, so the cost lies in
+the timing block's delay line, which switches on both clock edges, and not in a node that Newton cannot solve.
+
+**Trim range too small on the drawn latch (fixed).** With the timing block of this session, the offset bench at
+sf_0C_1v62 on the first extraction left sample 3 at code 0 with 9.51 mV (its untrimmed offset 17.07 mV), and
+four more samples at code 0 or 15. The mismatch draws follow the order of the devices in the netlist, so the
+samples of one seed change whenever a block gains devices, and this draw found the edge of the range that the
+first 120 runs had missed. Cause: the 22 to 25 fF of wire on o1 and o2 dilute the 0.4 fF units, so the range
+was about 10 mV each way at sf_0C_1v62. Fix: every unit of the trim, fixed and half-unit banks twice as wide
+(pfet 0.84/0.15 um, half-unit switches 0.92 um). The same corner then gave 0.14 to 16.72 mV untrimmed and at
+most 4.71 mV after calibration over twelve samples, with one code at 0; three samples at each other corner gave
+at most 3.16 mV (tt_25C_1v80), 3.00 mV (ss_0C_1v62), 1.62 mV (ff_85C_1v98) and 2.68 mV (fs_85C_1v98), and
+six samples with 150 mV of ripple at ss_0C_1v62, sf_0C_1v62 and ff_85C_1v98 at most 6.50 mV (ss_0C_1v62,
+sample 5). On the macro the larger units took the access at ss_0C_1v62 from 3.72 to 3.84 ns and the supply
+current at tt_25C_1v80 from 197.1 to 198.6 uA. The sense bench's schematic step doubles with them.
+
+**Macro and offset benches over their CPU budgets, open.** Timed alone at ss_0C_1v62 after the CI run, with the
+doubled trim units, a macro run took 795 CPU s at 5.39 Newton iterations an accepted point (23491 accepted and
+5675 rejected points), and an offset sample 69 s (54722 iterations, 9960 accepted points). Before the trim units
+doubled, the macro runs at ss_0C_1v62 took 595 to 672 CPU s beside other simulations and the offset sample 54 s
+alone; what the wider units add to the time points has not been separated. Newton no longer fails anywhere, so
+the remaining cost is the number of time points: about a quarter of them are rejected, and in the offset bench
+a third fall in the 3 ns after the falling clock edge, where the delay line resets through its long-channel
+devices. A reset device on each middle node of the delay line, gated by the clock, would collapse that reset to
+one edge; not tried.
