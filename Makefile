@@ -114,3 +114,6 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# targets of the model, the controller's benches and its flow
+include $(wildcard mk/*.mk)
