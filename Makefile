@@ -4,7 +4,7 @@ COSIM_DIR := build/cosim
 CORNER ?= tt_25C_1v80
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim netlists stimulus column-schematic layout macro offset hold bench half-select crossings plot test pytest signoff clean
+.PHONY: all setup cosim netlists stimulus column-schematic layout macro offset hold bench half-select crossings plot datasheet-plots test pytest signoff clean
 
 all: setup cosim netlists stimulus column-schematic layout
 
@@ -99,6 +99,12 @@ crossings: all
 plot: setup
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m ikat.plot $(RAW) $(CYCLE) doc/read_tt.png
+
+# datasheet plots from a whole signoff run, e.g. make datasheet-plots RUN="CI of 1234abc"
+VALUES ?= build/signoff/ikat/spec/values.csv
+datasheet-plots: setup
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m ikat.datasheet_plots $(VALUES) doc "$(RUN)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
