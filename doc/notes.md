@@ -484,3 +484,27 @@ the remaining cost is the number of time points: about a quarter of them are rej
 a third fall in the 3 ns after the falling clock edge, where the delay line resets through its long-channel
 devices. A reset device on each middle node of the delay line, gated by the clock, would collapse that reset to
 one edge; not tried.
+
+## Sense path at the slow corner (session 6)
+
+**Read access at ss_0C_1v62 against the 3.5 ns stretch limit, open.** A scratch copy of the column bench on the
+extracted column at ss_0C_1v62 (sae 0.764 ns after the wordline, as in the timing bench, output latch, buf_4 and
+the macro's do load added) gave 2.21 ns from sae to do: 1.01 ns until o2 minus o1 reaches half the supply,
+0.27 ns to the output inverter, 0.31 ns through the NAND latch and 0.61 ns through dlxtp_1 and buf_4. The first
+part is the three PMOS in series (tail, input pair, latch PMOS) charging o1 and o2, not the NMOS latch or the trim
+capacitance. Changes tried on the extracted netlist, each alone:
+
+| change | sae to do (ns) | charge a firing (fC) |
+|---|---|---|
+| as drawn | 2.21 | 187.5 |
+| NMOS latch W 2 um, or L 0.15 um | no gain | |
+| trim, fixed and half-unit capacitors removed (bound only) | 1.85 to split 0.85 | |
+| tail 4 to 8 um, latch PMOS 2 to 4 um | 1.95 | 196.9 |
+| tail 4 to 12 um, latch PMOS 2 to 4 um | 1.89 | 204.1 |
+| the same, and dlxtn_4 driving do in place of dlxtp_1 and buf_4 | 1.81 | |
+
+The largest change takes the access at ss_0C_1v62 from 3.84 to about 3.44 ns, 0.06 ns inside the stretch limit,
+for 16.6 fC more a firing, about 2 uA more at tt_25C_1v80 with alternating reads and writes, where the supply
+current already stands at 198.6 uA against its 200 uA limit. It was not kept: it would trade a binding row for a
+stretch row. A faster sense path needs the charge taken out elsewhere first (the precharge and window drivers,
+or the sixteen cells of the read row), and then a redrawn amplifier.
