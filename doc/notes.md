@@ -508,3 +508,10 @@ for 16.6 fC more a firing, about 2 uA more at tt_25C_1v80 with alternating reads
 current already stands at 198.6 uA against its 200 uA limit. It was not kept: it would trade a binding row for a
 stretch row. A faster sense path needs the charge taken out elsewhere first (the precharge and window drivers,
 or the sixteen cells of the read row), and then a redrawn amplifier.
+
+Where the timing bench's 101.5 uA goes at tt_25C_1v80 (its supply split in a scratch copy of the run, one 0 V
+source a group): input latches and do path 15.7 uA, decoder and wordline drivers 22.1 uA, delay line and replica
+row 21.5 uA, clock buffer 4.0 uA, window, precharge, sel, sae and do_en drivers 32.3 uA. The inputs carry their
+complements outside the setup and hold window, so the input latches and predecode lines switch twice a cycle.
+Each long-channel delay cell puts about 11 fF of gate (l = 1 um) on the cell before it, so the delay line is the
+group where charge could be saved without moving the window drivers, at the cost of new delays at every corner.
