@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup cosim netlists stimulus column-schematic layout macro offset hold bench half-select crossings plot datasheet-plots test pytest signoff clean
 
-all: setup cosim netlists stimulus column-schematic layout
+all: setup cosim netlists stimulus model-stimulus column-schematic layout
 
 setup: $(VENV)/.done
 

@@ -61,7 +61,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - breaks model_agreement
      - Access = t(clk to sae) + t_latch(dV) + t_out, with dV = slope x (t_sae - t_wl) less the residual
        offset and t_latch = tau x ln(swing / dV).
-     - not built yet; listed in signoff/pending (model)
+     - model bench at every corner (model.error_pct, 1.0 to 1.9% in signoff sim runs of this circuit); tau is
+       the latch's growth time and swing an effective value, because the drawn latch's resolve time hardly
+       depends on dV between 80 and 260 mV (model/README.md)
    * - R7
      - A plain binary search leaves a one-sided residual of up to a whole trim step.
      - breaks sense_offset on unlucky samples
@@ -79,7 +81,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - breaks sense_offset on silicon while CI passes
      - The controller samples the held output latch at the falling edge of clk, and that latch changes only
        at sae.
-     - offset.sample_margin_ns at every corner; the flow's hold slack when the flow is built
+     - offset.sample_margin_ns at every corner; flow.setup_slack_ns and flow.hold_slack_ns of the routed
+       controller at the slow and fast Liberty corners with a 5% derate, its decision inputs constrained to
+       arrive between 0.5 and 4.0 ns after the rising edge (flow bench)
    * - R10
      - A 7 MHz wave against a 50 MHz clock puts its edges on seven clock phases only, so a fixed phase can
        miss sae and the calibration sample at every corner.
@@ -141,7 +145,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        cannot catch the circuit fault that must move a figure of the model.
      - a planted fault with no row to catch it
      - A row of the project's own on the model's read access at ss_0C_1v62 alone.
-     - not built yet; listed in signoff/pending (model, fault_circuit_model)
+     - model.access_ns at ss_0C_1v62 (row model_access_ss, 3.5 ns). The row is unmet at 3.748 ns, so
+       tests/faults/timing_extra_sae_cell.patch (+0.135 ns on the model) is run by ``make model-fault`` only
+       and stays listed in signoff/pending (fault_circuit_model)
    * - S1
      - The stated setup and hold window was never exercised (second reading of the plan, case 1). Inputs may
        change 0.3 ns after the edge, and a bench that holds them all cycle passes with any setup or hold.
