@@ -52,6 +52,13 @@ offset run. Rows that are not met are listed in `signoff/pending`.
 | hold, V (at most 0.3, 85 C) | 0.0103 | 0.0086 | 0.0136 | 0.0169 | 0.0064 | met |
 | half_select_hold, upsets (0, the project's own, 0/150/250 mV) | 0 | 0 | 0 | 0 | 0 | met |
 | column_bitline_differential, mV (at least 60, drawn column alone) | 162 | 111 | 203 | 159 | 150 | met |
+| model_agreement, % (at most 15) | 1.0 | 1.6 | 1.2 | 1.9 | 1.2 | met |
+| model_access_ss, ns (at most 3.5, the project's own, model) | | 3.748 | | | | missed, pending |
+| logic_bench, failures (0) | 0 | | | | | met |
+| logic_reset, unknown outputs (0) | 0 | | | | | met |
+| flow_violations (0) | 0 | | | | | met |
+| flow_setup_slack, ns (at least 0, slow and fast Liberty) | 3.49 | | | | | met |
+| flow_hold_slack, ns (at least 0, slow and fast Liberty) | 0.19 | | | | | met |
 
 The offset figures are the worst of their samples. The macro's timing gaps are positive at every corner and
 ripple level: the wordline falls 0.44 to 1.17 ns before the accessed column's precharge returns
@@ -59,7 +66,10 @@ ripple level: the wordline falls 0.44 to 1.17 ns before the accessed column's pr
 1.33 to 1.84 ns before dec_en. Under ripple the supply edge reached sae, a write's flip and a calibration
 sample at every corner, except the write's flip at fs_85C_1v98. Each macro run took 5.2 to 5.5 Newton
 iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
-wiring; `doc/column_layout.png` shows it. The model, the logic bench and the flow are not built.
+wiring; `doc/column_layout.png` shows it. The model rows come from the model bench (block runs, the real-number
+model in Icarus, and a short read of the whole macro on transistors at the same corner), the logic rows from
+Icarus runs of the controller around the model, and the flow rows from one run of the kit's stock OpenROAD flow
+on the controller; the logic and flow rows run once, with no corner bearing on them.
 `doc/read_tt.png` shows a read at tt_25C_1v80 (cycle 32, fifteen opposite cells), written by `make plot` from
 the macro record of a `signoff sim` run of the same circuit.
 
@@ -85,8 +95,11 @@ Both commands set up what they need on a fresh machine (a Python virtual environ
 controller's shared library for d_cosim, the column's GDS from `layout/ikat_column_sense.tcl`). `make macro CORNER=ss_0C_1v62` picks another corner, and
 `make bench BENCH=cell_read CORNER=sf_0C_1v62` runs one of the design benches of `benches/design.toml`.
 `make half-select` runs the half-selected cell at every corner and ripple level, and `make crossings` runs
-each block's design bench at the corner crossings (doc/notes.md). `.ci/run` installs the system packages,
-prints the time after each step and calls `make test`.
+each block's design bench at the corner crossings (doc/notes.md). `make model CORNER=ss_0C_1v62` runs the model
+bench at one corner and `make model-fault` runs it on a copy with the planted timing fault. `make logic` runs the
+controller's bench and reset test, `make flow` the controller's OpenROAD flow, and `make logic-yield` and
+`make logic-pattern` the long records on the model (doc/model_records.md). `.ci/run` installs the system
+packages, prints the time after each step and calls `make test`.
 
 ## Files
 
@@ -95,11 +108,14 @@ prints the time after each step and calls `make test`.
 | `spice/` | one subcircuit per block; `levels.py`, `row_decoder_gen.py` and `timing_gen.py` type out the generated ones |
 | `layout/` | the Magic script that draws ikat_column_sense |
 | `rtl/` | the calibration controller and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model of the macro and its access testbench |
+| `flow/` | the controller's OpenROAD flow settings, constraints and corner report |
+| `mk/` | make targets of the model, the controller's benches and the flow |
 | `benches/` | ngspice decks; `macro_stimulus.inc` and `macro_expected.json` are written by `ikat/pattern.py` |
-| `ikat/` | pattern, macro bench runner, measurements and the datasheet plot (Python) |
+| `ikat/` | pattern, macro, model, logic and flow bench runners, measurements and the datasheet plots (Python) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
-| `tests/` | pytest tests of the measurements; `tests/faults/` holds the planted faults |
+| `tests/` | pytest tests of the measurements; `tests/logic/` holds the controller's testbenches and `tests/faults/` the planted faults |
 
 ## Bench CPU time
 
@@ -113,10 +129,14 @@ ci-runs tool):
 | offset | 69 s (5.5 iterations a point) | 44 s | 120 | 138.0 |
 | hold | 12.7 s | 20 s | 10 (5 of them the hold fault's) | 2.1 |
 | half_select | 1.3 s | | 15 | 0.3 |
+| model | 259 s (the short macro read about 230 s of it) | | 5 | 21.6 |
+| logic | about 1 s | | 2 (1 of them the logic fault's) | 0.0 |
+| flow | 126 s (two threads, 101 s of wall time) | | 1 | 2.1 |
 | column (drawn column's configuration) | 2.4 s | | 5 | 0.2 |
-| sum | | | 172 | 339.4 |
+| sum | | | 173 | 363.1 |
 
-The sum is over the plan's 270 CPU minutes, and the macro and offset benches are over their budgets a run, so
-ci_time stays in `signoff/pending`. Under CI's load (eight runs at a time) a macro run took 776 to 903 CPU s and
+The model, logic and flow rows were timed alone at ss_0C_1v62 on the circuit of this commit (the flow and logic
+benches take no corner). The sum is over the plan's 270 CPU minutes, and the macro and offset benches are over
+their budgets a run, so ci_time stays in `signoff/pending`. Under CI's load (eight runs at a time) a macro run took 776 to 903 CPU s and
 an offset sample 50 to 70 s. The whole `.ci/run` in a clean clone took 46 minutes (344 CPU minutes) on this
 machine (`nproc` 8), 45 of them in `signoff run`; on 2 cores it would take about 170 minutes, past CI's limit.

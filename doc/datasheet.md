@@ -22,6 +22,21 @@ a, di and we pass through latches that are transparent while clk is low and clos
 must be valid from 2 ns before the rising edge to 0.3 ns after it. Bit b of a word is stored in column
 4b + a[1:0].
 
+## Timing
+
+All times are at the macro's pins, from the 50% point of the rising clock edge, with 100 ps edges driven through
+the bench's source resistors.
+
+| Parameter | Value | Notes |
+|---|---|---|
+| clock | 50 MHz | accesses start at the rising edge |
+| setup of a, di and we | 2 ns | the input latches are transparent while clk is low |
+| hold of a, di and we | 0.3 ns | the input latches close on the earliest clock in the macro |
+| read access, clk to do within 10% of its rail | 3.84 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
+| do held | until the next accepted read | |
+| calibration | 23 clock cycles from the release of rst_n | cal_done rises at a falling edge |
+| first access | the rising edge after cal_done | earlier accesses are ignored |
+
 ## Operation
 
 At rest every bitline and data-line pair is held at ground, the row decoder is precharged and the sense
@@ -52,6 +67,55 @@ the same devices, and half a unit more while cal is high. More capacitance on
 the trimmed output moves the decision toward 0, so the search keeps a trial bit while the latch still reads 1
 with both inputs at ground. The half unit that is removed when cal falls centres the residual of the binary
 search within half a step.
+
+## Calibration controller
+
+ikat_cal_ctrl (rtl/ikat_cal_ctrl.sv) is synthesisable SystemVerilog with every register on the falling edge of
+clk. The release of rst_n passes a two-stage synchroniser, and its assertion clears the search at once, so a reset
+in the middle of calibration restarts it from mid-scale. In every macro and offset run it runs inside ngspice
+through d_cosim with Verilator, and its outputs reach the circuit through bridges with 50 ps edges and the kit's
+buffers on the macro's supply.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | macro clock |
+| rst_n | input | macro reset |
+| decision[3:0] | input | the amplifiers' held output latches, sampled at the falling edge |
+| trim[15:0] | output | four 4-bit codes, code b in trim[4b+3:4b] |
+| cal | output | high while the search runs |
+| cal_done | output | high once every code is set |
+
+The flow bench takes it through the kit's stock OpenROAD flow on sky130hd (flow/, `python3 -m ikat.flow_bench`)
+with the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty, a 5% derate early and late, and a 20 ns clock.
+The decisions are constrained to arrive between 0.5 and 4.0 ns after the rising edge, and trim, cal and cal_done
+must hold from 2 ns before the rising edge to 3 ns after it. The routed design has no violation, a worst setup
+slack of 3.49 ns (slow corner) and a worst hold slack of 0.19 ns (fast corner), in a run of the flow bench on
+this RTL.
+
+## Real-number model
+
+model/ikat_macro_model.sv has the macro's pins and contains the controller itself. Each amplifier's decision in
+a calibration firing follows from its untrimmed offset and trim step, and a read's access is
+
+    access = t_sae + tau ln(swing / dV) + t_out,   dV = slope (t_sae - t_wl) +/- residual offset
+
+with the sign of the residual set by the stored bit. The model bench (`python3 -m ikat.model_bench`) measures
+the figures at one corner from block runs on the same netlists as the macro (the timing block with the decoder,
+the drawn column with its output path, and a trip-point run of one amplifier at three codes), runs the model in
+Icarus, and reads the same short sequence on the whole macro in ngspice. In signoff sim runs of this circuit:
+
+| Corner | t_sae (ns) | t_wl (ns) | slope (mV/ns) | tau (ns) | t_out (ns) | step (mV) | model access (ns) | transistors (ns) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 0.919 | 0.432 | 321 | 0.202 | 0.856 | 5.18 | 2.469 | 2.494 | 1.0% |
+| ss_0C_1v62 | 1.305 | 0.613 | 213 | 0.297 | 1.371 | 2.88 | 3.748 | 3.808 | 1.6% |
+| ff_85C_1v98 | 0.738 | 0.344 | 405 | 0.186 | 0.642 | 8.14 | 1.970 | 1.945 | 1.2% |
+| fs_85C_1v98 | 0.857 | 0.396 | 312 | 0.209 | 0.726 | 9.00 | 2.244 | 2.288 | 1.9% |
+| sf_0C_1v62 | 1.130 | 0.538 | 287 | 0.313 | 1.111 | 2.53 | 3.321 | 3.281 | 1.2% |
+
+The drawn latch resolves in nearly the same time for any dV between 80 and 260 mV, so tau is taken as the growth
+time of its output differential and swing (3.3 to 5.4 V) is an effective value that reproduces the resolve time
+at the read's own dV. The model is therefore good near the read's operating point and overstates the effect of
+dV far from it (latch_fit_error_ns, at most 0.21 ns at 0.6 and 1.6 times the read's sae interval).
 
 ## Cell
 
