@@ -515,3 +515,31 @@ row 21.5 uA, clock buffer 4.0 uA, window, precharge, sel, sae and do_en drivers 
 complements outside the setup and hold window, so the input latches and predecode lines switch twice a cycle.
 Each long-channel delay cell puts about 11 fF of gate (l = 1 um) on the cell before it, so the delay line is the
 group where charge could be saved without moving the window drivers, at the cost of new delays at every corner.
+
+## Model, controller benches and flow (session 6)
+
+**Latch time constant from a fit, fixed.** The model bench first fitted tau and swing to the drawn latch's
+resolve time at three sae times (0.6, 1.0 and 1.6 times the read's interval). The resolve time hardly moves with
+dV between 80 and 260 mV (within 14 ps from 7 to 263 mV at sf_0C_1v62), so the fit gave tau = 0.017 ns with swing
+near 1e29 mV at ss_0C_1v62 and a negative tau at sf_0C_1v62, which stopped the bench. Cause: most of the resolve
+time is the common-mode rise of o1 and o2 through the tail, input pair and latch PMOS, which the model's
+equation has no term for. Fix: tau is the growth time of the output differential from 10% to 50% of the supply,
+and swing is set so that the equation gives the measured resolve time at the read's own sae time. swing then comes
+out at 3.3 to 5.4 V, an effective value, and the model agrees with the transistors within 1.0 to 1.9% at the five
+corners.
+
+**Short read of the macro.** The model bench's transistor read holds the inputs still through reset and
+calibration, which takes two breakpoints a cycle out of its first 500 ns, then writes and reads two words of the
+drawn columns (addresses 4 and 56) in both polarities. At ss_0C_1v62 it takes about 230 of the bench's 259 CPU s,
+89 s of them reading the netlist.
+
+**Flow bench set-up.** The stock flow's scripts run python3 from the path and need yaml, which the project's
+virtual environment lacks, so the flow bench takes the environment's bin folder off the path for the flow, and it
+clears MAKEFLAGS so that make's own variables do not reach the flow's make. The platform's KLayout DRC deck asks
+for four threads; the bench runs a copy of it on one thread. The kit has no falling-edge flip-flop with a set
+input, so the six registers that reset to 1 come out as rising-edge flip-flops behind their own clock inverters.
+
+**Icarus 13.** `$isunknown` on a concatenation returned 1 for known values inside the model, while on each part
+it worked; `fork ... join_none` inside a `for` loop gave every branch the loop's last index; `$random(seed)` on an
+automatic task argument crashed vvp; a `case` on a string compiled but failed at run time; `within` is a keyword
+under `-g2012`. The model and its benches avoid each of these.
