@@ -543,3 +543,11 @@ input, so the six registers that reset to 1 come out as rising-edge flip-flops b
 it worked; `fork ... join_none` inside a `for` loop gave every branch the loop's last index; `$random(seed)` on an
 automatic task argument crashed vvp; a `case` on a string compiled but failed at run time; `within` is a keyword
 under `-g2012`. The model and its benches avoid each of these.
+
+**Charge of the delay line, tried and not kept.** With the PMOS of every long-channel delay cell at half width and
+half length (0.42/0.5 um for the 1 um cells, 0.42/0.25 um for the 0.5 um ones), which keeps its pull-up and
+quarters its gate, the timing bench's supply current fell by 3.3 uA at tt_25C_1v80 (101.5 to 98.2 uA) and by
+3.0 uA at ss_0C_1v62 and ff_85C_1v98. Every cell got faster too: sae came 0.09 to 0.13 ns earlier (0.319 ns after
+the wordline at ff_85C_1v98, against 0.412 ns), and a write's wordline pulse shortened by 0.44 to 0.74 ns. That
+would move the bitline differential, the write margin at fs_85C_1v98 and every gap of the window, so the chain
+needs its cell counts retuned before the charge saving can pay for the faster latch above.
