@@ -27,9 +27,11 @@ do[3:0] <-- do latches (ikat_io) <----+          + ikat_write_driver
 
 ## Results
 
-The figures come from one `.ci/run` in a clean clone of commit 2233e51 with an empty HOME (`signoff run` of
+The figures come from one `.ci/run` in a clean clone of commit bee7cf1 with an empty HOME (`signoff run` of
 both configurations, eight runs at a time on 8 cores), which ended in `SIGNOFF PASS` for the drawn column and
-`SIGNOFF OPEN` for the macro, open only on the rows that are not built. The four drawn columns of every macro,
+`SIGNOFF OPEN` for the macro, open only on model_access_ss, which `signoff/pending` lists; both planted faults
+of the macro's configuration were caught. The macro, offset, hold and half-select figures equal those of the
+earlier CI run of 2233e51, whose circuit is the same. The four drawn columns of every macro,
 offset and hold run are the extraction of `layout/ikat_column_sense.tcl` (capacitance only); the other twelve
 columns, the timing block, decoder and io are schematics. The controller runs in d_cosim in every macro and
 offset run. Rows that are not met are listed in `signoff/pending`.
@@ -69,7 +71,9 @@ iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sens
 wiring; `doc/column_layout.png` shows it. The model rows come from the model bench (block runs, the real-number
 model in Icarus, and a short read of the whole macro on transistors at the same corner), the logic rows from
 Icarus runs of the controller around the model, and the flow rows from one run of the kit's stock OpenROAD flow
-on the controller; the logic and flow rows run once, with no corner bearing on them.
+on the controller; the logic and flow rows run once, with no corner bearing on them. `doc/datasheet.md` shows
+the read access, the offsets by sample and the bitline differential of this run as plots (`make
+datasheet-plots`), and `doc/model_records.md` the calibration yield over 1,000 offset draws a corner on the model.
 `doc/read_tt.png` shows a read at tt_25C_1v80 (cycle 32, fifteen opposite cells), written by `make plot` from
 the macro record of a `signoff sim` run of the same circuit.
 
@@ -119,8 +123,8 @@ packages, prints the time after each step and calls `make test`.
 
 ## Bench CPU time
 
-One run of each bench at ss_0C_1v62, alone on the machine after the CI run (one ngspice thread, `signoff sim
-... -j 1`, commit 2233e51's circuit), times the runs that `signoff run` makes (counted with the workspace's
+One run of each bench at ss_0C_1v62, alone on the machine (one ngspice thread, `signoff sim ... -j 1`, on the
+circuit of commits 2233e51 to bee7cf1, which is the same), times the runs that `signoff run` makes (counted with the workspace's
 ci-runs tool):
 
 | Bench | CPU a run at ss_0C_1v62 | Budget a run | Runs in CI | CPU minutes |
@@ -137,6 +141,7 @@ ci-runs tool):
 
 The model, logic and flow rows were timed alone at ss_0C_1v62 on the circuit of this commit (the flow and logic
 benches take no corner). The sum is over the plan's 270 CPU minutes, and the macro and offset benches are over
-their budgets a run, so ci_time stays in `signoff/pending`. Under CI's load (eight runs at a time) a macro run took 776 to 903 CPU s and
-an offset sample 50 to 70 s. The whole `.ci/run` in a clean clone took 46 minutes (344 CPU minutes) on this
-machine (`nproc` 8), 45 of them in `signoff run`; on 2 cores it would take about 170 minutes, past CI's limit.
+their budgets a run, so ci_time stays in `signoff/pending`. Under CI's load (eight runs at a time) a macro run
+took 743 to 845 CPU s, a model run 242 to 248 s and an offset sample 55 to 81 s. The whole `.ci/run` of bee7cf1
+in a clean clone took 46.6 minutes (352 CPU minutes) on this machine (`nproc` 8), 46 of them in `signoff run`;
+on 2 cores it would take about 180 minutes, past CI's limit.

@@ -102,7 +102,7 @@ a calibration firing follows from its untrimmed offset and trim step, and a read
 with the sign of the residual set by the stored bit. The model bench (`python3 -m ikat.model_bench`) measures
 the figures at one corner from block runs on the same netlists as the macro (the timing block with the decoder,
 the drawn column with its output path, and a trip-point run of one amplifier at three codes), runs the model in
-Icarus, and reads the same short sequence on the whole macro in ngspice. In signoff sim runs of this circuit:
+Icarus, and reads the same short sequence on the whole macro in ngspice. In the CI run of bee7cf1:
 
 | Corner | t_sae (ns) | t_wl (ns) | slope (mV/ns) | tau (ns) | t_out (ns) | step (mV) | model access (ns) | transistors (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -148,31 +148,59 @@ extraction (capacitance only); the twelve other columns stay schematics with est
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 2233e51 (`signoff run`, the four drawn columns from
-their extraction, the rest from schematics). The README gives the whole table. At the five locked corners
-without ripple:
+The figures come from the clean-clone CI run of commit bee7cf1 (`signoff run signoff/ikat.toml`), which equals
+the earlier run of 2233e51 on every transistor figure because the circuit is the same. In every macro, offset
+and hold run the four drawn columns are their extraction (capacitance only) and the other blocks are schematics
+with estimated wire loads. The model figures come from the model bench in the same run, and the controller's
+from its Icarus benches and its flow.
 
-| Figure | Worst | Where | Limit |
-|---|---|---|---|
-| pattern errors, also with 150 and 250 mV of ripple | 0 | every corner | 0 |
-| read access, clk to do within 10% of its rail | 3.84 ns | ss_0C_1v62 | 5 ns (stretch 3.5 ns) |
-| read access with 150 mV of ripple | 4.36 ns | ss_0C_1v62 | reported |
-| bitline differential at sae, fifteen opposite cells | 150 mV | fs_85C_1v98 | at least 60 mV |
-| bitline differential of the drawn column alone | 111 mV | ss_0C_1v62 | at least 60 mV |
-| supply current, alternating writes and reads | 198.6 uA | tt_25C_1v80 | 200 uA |
-| offset after calibration, 12 samples | 5.13 mV | tt_25C_1v80 | 8 mV |
-| offset after calibration, 150 mV of ripple, 6 samples | 6.50 mV | ss_0C_1v62 | 8 mV |
-| offset before calibration, 12 samples | 27.3 mV | fs_85C_1v98 | reported |
-| stored-low node after 50 us at 85 C | 17 mV | fs_85C_1v98 | 0.3 V |
+| Figure (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | From |
+|---|---|---|---|---|---|---|
+| pattern errors (0), also at 150 and 250 mV of ripple | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
+| read access, ns (5, stretch 3.5) | 2.52 | 3.84 | 1.95 | 2.28 | 3.37 | macro, extracted column |
+| read access at 150 / 250 mV of ripple, ns | 2.72 / 2.90 | 4.36 / 4.85 | 2.05 / 2.12 | 2.39 / 2.50 | 3.89 / 4.39 | macro, extracted column |
+| bitline differential at sae, mV (at least 60) | 170 | 159 | 172 | 150 | 180 | macro, extracted column |
+| bitline differential of the drawn column alone, mV (at least 60) | 162 | 111 | 203 | 159 | 150 | column bench, extracted |
+| supply current, uA (200) | 198.6 | | | | | macro, extracted column |
+| offset after calibration, worst of 12 samples, mV (8) | 5.13 | 4.94 | 3.17 | 4.42 | 4.71 | offset bench, extracted column |
+| offset before calibration, worst of 12 samples, mV | 18.6 | 19.4 | 20.4 | 27.3 | 16.7 | offset bench, extracted column |
+| offset at 150 mV of ripple, worst of 6, mV (8) | 3.40 | 6.50 | 4.66 | 3.41 | 6.09 | offset bench, extracted column |
+| offset at 250 mV of ripple, worst of 6, mV (stretch 8) | 3.14 | 8.27 | 4.78 | 3.38 | 5.66 | offset bench, extracted column |
+| stored-low node after 50 us at 85 C, V (0.3) | 0.010 | 0.009 | 0.014 | 0.017 | 0.006 | hold bench, extracted column |
+| half-selected cell upsets at 0, 150 and 250 mV (0) | 0 | 0 | 0 | 0 | 0 | half-select bench, schematic |
+| model read access, ns | 2.469 | 3.748 | 1.970 | 2.244 | 3.321 | model |
+| model against transistors, % (15) | 1.0 | 1.6 | 1.2 | 1.9 | 1.2 | model bench |
 
-Two stretch goals are missed at ss_0C_1v62: the read access (3.84 ns against 3.5 ns), because the drawn latch
-resolves about 2.5 times slower than its schematic, and the offset with 250 mV of ripple (8.27 mV against
-8 mV, one of six samples).
+The controller's bench reports no failure and its reset test no unknown output, and the routed controller has
+no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column covers 3008 um2.
+
+![Read access over the corners](access_corners.png)
+
+![Offset before and after calibration](offset_samples.png)
+
+![Bitline differential at sae](bitline_corners.png)
+
+The three plots are drawn from the values of the CI run of bee7cf1 by `make datasheet-plots`. Every mismatch
+sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 27 mV. On the model,
+calibration over 1,000 offset draws a corner, at the untrimmed sigma and step measured in that run, keeps 99.4 to
+100% of the draws within 8 mV (doc/model_records.md).
+
+### Not yet met
+
+- The read access at ss_0C_1v62 is 3.84 ns, over the 3.5 ns stretch limit, and so is the model's (3.748 ns,
+  the project's own row model_access_ss). The drawn latch takes about 1 ns at that corner to resolve, mostly in
+  the common-mode rise of its outputs through three PMOS in series. A stronger tail and latch would bring the
+  access to about 3.44 ns but cost about 2 uA at tt_25C_1v80, where the supply current is 198.6 of 200 uA.
+- Because model_access_ss is not met, the planted timing fault that must move a figure of the model (one delay
+  cell too many in the sae chain, +0.135 ns on the model at ss_0C_1v62) has no row to catch it yet.
+- The offset at ss_0C_1v62 with 250 mV of ripple is 8.27 mV in one of six samples, over the 8 mV stretch limit.
+- One CI run costs 352 CPU minutes against the plan's 270, and takes 46.6 minutes on 8 cores.
 
 ![A read at tt_25C_1v80](read_tt.png)
 
 The plot shows a read of row 0 at tt_25C_1v80 while the other fifteen cells of its column hold the opposite
-data (macro bench, `signoff sim` of commit 2233e51 with the column extracted, cycle 32, written by `make plot`).
+data (macro bench, `signoff sim` of commit 2233e51, whose circuit is the one above, with the column
+extracted, cycle 32, written by `make plot`).
 The wordline falls once sae has fired; both bitlines then rise together by the amplifier's kickback, after the
 decision.
 
