@@ -551,3 +551,28 @@ quarters its gate, the timing bench's supply current fell by 3.3 uA at tt_25C_1v
 the wordline at ff_85C_1v98, against 0.412 ns), and a write's wordline pulse shortened by 0.44 to 0.74 ns. That
 would move the bitline differential, the write margin at fs_85C_1v98 and every gap of the window, so the chain
 needs its cell counts retuned before the charge saving can pay for the faster latch above.
+
+**Faster latch with a lighter delay line, tried in a scratch copy and not kept.** The combination of the entries
+above was built in a scratch copy of this commit and run with the project's benches (`signoff sim`, one run a
+corner):
+
+| Change | tt supply (uA) | ss access (ns) | errors |
+|---|---|---|---|
+| as drawn (CI) | 198.6 | 3.84 | 0 |
+| tap1 cells with a 0.42/1.0 um PMOS and a 0.42/0.15 um NMOS | 196.0 | | 0 at tt |
+| the same, and dlxtn_4 on do behind one inv_2 on do_en | 195.7 | 3.73 | 0 at tt, ss |
+| the same, and tail 12 um, latch PMOS 4 um, redrawn | 200.7 | 3.50 | 0 at tt, ss, fs |
+| the same, and sae about 0.11 ns earlier | | 3.43 | 0 at ss |
+
+The amplifier cost 5.0 uA at tt in the macro, not the 1.8 uA that the scratch column deck gave, and 0.23 ns
+rather than 0.32 ns. Worse, the redrawn amplifier lost its trim: at sf_0C_1v62 eleven of twelve samples ended
+beyond 8 mV (7.8 to 22 mV) with every code at 0 and a step near zero. A redraw with today's sizes, only the tail
+split into four 1 um fingers, failed the same way, so the cause is the drawing: the script packs its routing tracks
+by itself, and moving any device put dlb beside o1 (0.03 to 1.24 fF) and o1 beside o2 (3.16 to 5.40 fF). The
+amplifier needs dl and dlb shielded, or their coupling to o1, o2 and saeb matched, before it can be redrawn.
+
+The delay-line change alone keeps its windows within about 0.1 ns at tt_25C_1v80 but lengthens them by about
+0.13 ns at ss_0C_1v62, because the lighter cells slow 1.65 times from tt to ss against 1.53 times for today's. The
+timing bench runs at the default charge tolerance, where its ss edges moved by up to 0.2 ns between nearly equal
+circuits, and agree at chgtol = 1e-15. Its supply figure moved by about 1 uA from run to run, so the macro bench's
+is the one to judge by.
