@@ -1,8 +1,8 @@
 ikat_column_sense drawn column: bitline differential at sense enable, one cell read against fifteen opposite cells
 
 * sae follows the wordline by the shortest interval of the timing block over the corners
-* (sae_after_wl_ns of benches/timing.sp, 0.402 ns at ff_85C_1v98)
-.param tsae=0.4023n tpre=0.5n twl=0.7n tedge=80p
+* (sae_after_wl_ns of benches/timing.sp, 0.303 ns at ff_85C_1v98)
+.param tsae=0.3032n tpre=0.5n twl=0.7n tedge=80p
 .param polarity=1
 .include $ROOT/spice/ikat_precharge.spice
 .include $ROOT/spice/ikat_mux_leg.spice

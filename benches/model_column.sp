@@ -114,7 +114,7 @@ c_load0 do0 0 20f
 .ic v(xsense.x14.q)={(1-polarity)*vdd} v(xsense.x14.qb)={polarity*vdd}
 .ic v(xsense.x15.q)={(1-polarity)*vdd} v(xsense.x15.qb)={polarity*vdd}
 .ic v(out0)={(1-polarity)*vdd} v(xsense.xamp.outb)={polarity*vdd}
-.ic v(xio.xldo0.a_560_47#)={(1-polarity)*vdd} v(xio.xldo0.a_713_21#)={polarity*vdd}
+.ic v(xio.dx0)={polarity*vdd}
 
 * the latch nodes hold less charge than the default tolerance of 1e-14 C, as in the offset bench
 .option klu chgtol=1e-15

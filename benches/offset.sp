@@ -11,10 +11,11 @@ offset of one sense amplifier before and after calibration
 * ramp spans in volts of differential, scaled by the injection gain; each cycle holds one level,
 * changed on the falling clock edge so that it adds no breakpoint of its own
 * the gain rises with the supply, because sae follows the release of the precharge sooner; it was
-* measured on the extracted column (ss 81, sf 94, tt 115, fs 127, ff 149), whose wire and coupling
-* between the lines of each pair make it about three times that of the schematic column
+* about 64 at ss_0C_1v62 and 87 at ff_85C_1v98 on the extracted column with the two-cell sense-enable
+* chain, whose wire and coupling between the lines of each pair make it about three times that of the
+* schematic column
 .param spanu=0.025 spant=0.012 rinj=1meg
-.param gain={vdd < 1.7 ? 85 : (vdd < 1.9 ? 115 : 140)}
+.param gain={vdd < 1.7 ? 70 : (vdd < 1.9 ? 95 : 105)}
 
 * supply ripple, one edge centred on the controller's sample after the third firing of the first trial
 .param tsample={tu1+3*period} thalf=71.4286n

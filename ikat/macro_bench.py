@@ -112,11 +112,11 @@ def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
 # sae delay after the clock edge (ns) by corner, from the timing bench (benches/timing.sp, schematic); the
 # macro bench reports how many sense enables, write flips and calibration samples the edges reached
 SAE_DELAY_NS = {
-    "tt_25C_1v80": 0.945,
-    "ss_0C_1v62": 1.396,
-    "ff_85C_1v98": 0.769,
-    "fs_85C_1v98": 0.883,
-    "sf_0C_1v62": 1.189,
+    "tt_25C_1v80": 0.827,
+    "ss_0C_1v62": 1.210,
+    "ff_85C_1v98": 0.657,
+    "fs_85C_1v98": 0.765,
+    "sf_0C_1v62": 1.025,
 }
 
 

@@ -55,8 +55,7 @@ def stimulus(cycles):
     held = pattern.ALL ^ first_read(cycles).expect
     for bit in range(pattern.BITS):
         value = (held >> bit) & 1
-        latch = f"xmacro.xio.xldo{bit}"
-        lines.append(f".ic v({latch}.a_560_47#)={{{value}*vdd}} v({latch}.a_713_21#)={{{1 - value}*vdd}}")
+        lines.append(f".ic v(xmacro.xio.dx{bit})={{{1 - value}*vdd}}")
     lines.append("* set state of every cell")
     for row in range(pattern.ROWS):
         for col in range(pattern.MUXES * pattern.BITS):

@@ -285,8 +285,7 @@ def stimulus(cycles):
     held = ALL ^ initial_word(*PRECAL_WORD)
     for bit in range(BITS):
         value = (held >> bit) & 1
-        latch = f"xmacro.xio.xldo{bit}"
-        lines.append(f".ic v({latch}.a_560_47#)={{{value}*vdd}} v({latch}.a_713_21#)={{{1 - value}*vdd}}")
+        lines.append(f".ic v(xmacro.xio.dx{bit})={{{1 - value}*vdd}}")
     lines.append("* set state of every cell")
     for row in range(ROWS):
         for col in range(MUXES * BITS):

@@ -16,16 +16,58 @@ xldi3 di3 clk vss vss vdd vdd dil3 sky130_fd_sc_hd__dlxtn_1
 xlwe we clk vss vss vdd vdd wel sky130_fd_sc_hd__dlxtn_1
 
 * output latches, transparent while do_en is high
-xldo0 out0 do_en vss vss vdd vdd dq0 sky130_fd_sc_hd__dlxtp_1
-xldo1 out1 do_en vss vss vdd vdd dq1 sky130_fd_sc_hd__dlxtp_1
-xldo2 out2 do_en vss vss vdd vdd dq2 sky130_fd_sc_hd__dlxtp_1
-xldo3 out3 do_en vss vss vdd vdd dq3 sky130_fd_sc_hd__dlxtp_1
+* a clocked inverter into the driver, two stages from out to do; the kit's latch and buffer took five
+xdenp do_enb do_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdenn do_enb do_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output drivers, buf_4 is 70 ps faster than buf_2 into a flip-flop D pin and 20 fF
-xbdo0 dq0 vss vss vdd vdd do0 sky130_fd_sc_hd__buf_4
-xbdo1 dq1 vss vss vdd vdd do1 sky130_fd_sc_hd__buf_4
-xbdo2 dq2 vss vss vdd vdd do2 sky130_fd_sc_hd__buf_4
-xbdo3 dq3 vss vss vdd vdd do3 sky130_fd_sc_hd__buf_4
+* bit 0, dx0 holds the complement of do0
+xlf0pa lf0_u out0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide pull-up, a 0 arrives late through both nands of the amplifier's latch
+xlf0pb dx0 do_enb lf0_u vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf0nb dx0 do_en lf0_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlf0na lf0_d out0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlk0pa lk0_u do0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, off while the latch is open so that it never fights the clocked inverter
+xlk0pb dx0 do_en lk0_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk0nb dx0 do_enb lk0_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk0na lk0_d do0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr0p do0 dx0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about buf_4's output stage, into a flip-flop D pin and 20 fF
+xdr0n do0 dx0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 1
+xlf1pa lf1_u out1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf1pb dx1 do_enb lf1_u vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf1nb dx1 do_en lf1_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlf1na lf1_d out1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlk1pa lk1_u do1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk1pb dx1 do_en lk1_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk1nb dx1 do_enb lk1_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk1na lk1_d do1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr1p do1 dx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr1n do1 dx1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 2
+xlf2pa lf2_u out2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf2pb dx2 do_enb lf2_u vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf2nb dx2 do_en lf2_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlf2na lf2_d out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlk2pa lk2_u do2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk2pb dx2 do_en lk2_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk2nb dx2 do_enb lk2_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk2na lk2_d do2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr2p do2 dx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr2n do2 dx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 3
+xlf3pa lf3_u out3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf3pb dx3 do_enb lf3_u vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlf3nb dx3 do_en lf3_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlf3na lf3_d out3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlk3pa lk3_u do3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk3pb dx3 do_en lk3_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk3nb dx3 do_enb lk3_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlk3na lk3_d do3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr3p do3 dx3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr3n do3 dx3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 
 * clk wire to the eleven input latches
 cclk clk vss 10f

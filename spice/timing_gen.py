@@ -2,7 +2,7 @@ import sys
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
 from netgen import *
 
-S = dict(n1=5, l1=1.0, n2=4, l2=0.5, nr=3, lr=0.5)
+S = dict(n1=5, l1=1.0, n2=4, l2=0.5, nr=2, lr=0.5)
 for arg in sys.argv[2:]:
     k, v = arg.split("=")
     S[k] = float(v)
@@ -31,12 +31,17 @@ E(inv("cdn", "cal_done", "cdn", 0.42, 0.84))
 E(nand2("cx", "cdn", "caln", "cx", 0.42, 0.42))
 
 
-def cells(prefix, start, count, length):
+def cells(prefix, start, count, length, fast_return=False):
     node = start
     for i in range(count):
         mid = f"{prefix}{i}m"
         nxt = f"{prefix}{i}"
-        E(inv(f"{prefix}{i}l", node, mid, 0.42, 0.84, length))
+        if fast_return:
+            w(p(f"{prefix}{i}lp", mid, node, "vdd", 0.84, length))
+            w(n(f"{prefix}{i}ln", mid, node, "vss", 0.42))
+            w(n(f"{prefix}{i}r", mid, "clkn", "vss", 0.42))
+        else:
+            E(inv(f"{prefix}{i}l", node, mid, 0.42, 0.84, length))
         E(inv(f"{prefix}{i}s", mid, nxt, 0.42, 0.84))
         node = nxt
     return node
@@ -46,9 +51,11 @@ w("")
 w("* delay line of long-channel inverters, each restored by a short one")
 w("* tap1 ends the wordline and its replica, tap2 wd_en, and one cell later tap2s ends sel and the")
 w("* precharge window")
-tap1 = cells("dla", "clkn", S["n1"], S["l1"])
-tap2 = cells("dlb", tap1, S["n2"], S["l2"])
-tap2s = cells("dls", tap2, 1, S["l2"])
+w("* only the pull-ups are long, and clkn resets every middle node at once, so the line returns in one")
+w("* step when the clock falls; a second slow wave cost a third of the time points of a cycle")
+tap1 = cells("dla", "clkn", S["n1"], S["l1"], True)
+tap2 = cells("dlb", tap1, S["n2"], S["l2"], True)
+tap2s = cells("dls", tap2, 1, S["l2"], True)
 w("")
 w("* decoder enable, 16 footers and 16 precharge gates")
 w("* a read's wordline ends once sae has fired, which cuts the current of the sixteen cells of the row")

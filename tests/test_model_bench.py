@@ -311,7 +311,7 @@ def test_short_read_alternates_and_covers_both_polarities_of_two_words():
         assert {c.data for c in cycles if c.kind == "W" and c.word == word} == {0, pattern.ALL}
         assert {c.expect for c in reads if c.word == word} == {0, pattern.ALL}
     # do starts from the complement of the first read
-    assert ".ic v(xmacro.xio.xldo0.a_560_47#)={1*vdd}" in model_stimulus.stimulus(cycles)
+    assert ".ic v(xmacro.xio.dx0)={0*vdd}" in model_stimulus.stimulus(cycles)
 
 
 def test_access_list_matches_the_cycles():
