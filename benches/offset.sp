@@ -10,12 +10,12 @@ offset of one sense amplifier before and after calibration
 
 * ramp spans in volts of differential, scaled by the injection gain; each cycle holds one level,
 * changed on the falling clock edge so that it adds no breakpoint of its own
-* the gain rises with the supply, because sae follows the release of the precharge sooner; it was
-* about 64 at ss_0C_1v62 and 87 at ff_85C_1v98 on the extracted column with the two-cell sense-enable
-* chain, whose wire and coupling between the lines of each pair make it about three times that of the
-* schematic column
+* the gain rises with the supply, because sae follows the release of the precharge sooner; with the
+* two-cell sense-enable chain it was about ss 115, sf 137, tt 168, fs 185 and ff 230 on the extracted
+* column, whose wire and coupling between the lines of each pair make it about three times that of the
+* schematic column, and the values below keep the fine ramp's reach at 9 mV or more
 .param spanu=0.025 spant=0.012 rinj=1meg
-.param gain={vdd < 1.7 ? 70 : (vdd < 1.9 ? 95 : 105)}
+.param gain={vdd < 1.7 ? 110 : (vdd < 1.9 ? 135 : 185)}
 
 * supply ripple, one edge centred on the controller's sample after the third firing of the first trial
 .param tsample={tu1+3*period} thalf=71.4286n

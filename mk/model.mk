@@ -1,7 +1,7 @@
 .PHONY: model model-stimulus model-corners model-fault
 
 MODEL_CORNERS := tt_25C_1v80,ss_0C_1v62,ff_85C_1v98,fs_85C_1v98,sf_0C_1v62
-MODEL_FAULT := tests/faults/timing_extra_sae_cell.patch
+MODEL_FAULT := tests/faults/timing_long_sae_cells.patch
 MODEL_FAULT_COPY := build/model/faultcopy
 
 # the model bench at one corner, e.g. make model CORNER=ss_0C_1v62
