@@ -576,3 +576,54 @@ The delay-line change alone keeps its windows within about 0.1 ns at tt_25C_1v80
 timing bench runs at the default charge tolerance, where its ss edges moved by up to 0.2 ns between nearly equal
 circuits, and agree at chgtol = 1e-15. Its supply figure moved by about 1 uA from run to run, so the macro bench's
 is the one to judge by.
+
+## Output path, sense enable and delay line (session 7)
+
+**Read access at ss_0C_1v62 over the stretch limit (fixed).** The model bench at ss_0C_1v62 split the 3.748 ns
+of the read into 1.305 ns from the clock to sae, 1.071 ns of latch and 1.371 ns from the latch to do. A scratch
+copy of the model bench's column deck with every node saved put the last part into the amplifier's output
+inverters (0.30 to 0.33 ns), its NAND latch (0.31 ns for a 1 and 0.51 ns for a 0, which passes both NANDs) and
+the kit's dlxtp_1 and buf_4 (0.30 to 0.33 ns). Two changes outside the drawn column:
+
+| Change | t_out (ns) | model access (ns) | transistors (ns) |
+|---|---|---|---|
+| as before (model bench, CI of bee7cf1) | 1.371 | 3.748 | 3.808 |
+| do latch as a clocked inverter with a clocked keeper into a 4/2 um driver | 1.202 | 3.578 | 3.597 |
+| the same with a 3/1 um clocked inverter, and the sense-enable chain cut from three delay cells to two | 1.125 | 3.344 | 3.367 |
+
+In the column deck the wider clocked inverter took do 94 ps earlier for a 0 and 10 ps for a 1; a 3/1.5 um
+driver or a 2/1 um clocked inverter gained less. The shorter chain moves sae 0.11 ns earlier at tt_25C_1v80 and
+0.19 ns at ss_0C_1v62 (timing bench, sae after the wordline 0.390 and 0.573 ns). The bitline differential at
+sae was 150 to 180 mV at every corner in the CI run of bee7cf1, against 60 mV, and the drawn column's own bench
+at the new shortest interval (0.303 ns, ff_85C_1v98) gives 83 to 156 mV. The read's wordline, which ends once sae
+has fired, is shorter too: the macro at tt_25C_1v80 drew 191.3 uA against 198.6 uA (`signoff sim`, this
+session), with 0 errors and 2.23 ns of access, and at ss_0C_1v62 3.41 ns with 0 errors.
+
+**Planted timing fault too small for the new access (fixed).** The first fault on the model, one delay cell too
+many in the sae chain, moved the model's access at ss_0C_1v62 from 3.344 to only 3.497 ns with the two-cell
+chain (`make model-fault`), under the 3.5 ns row. The planted fault is now the sae chain's cells drawn at the
+wordline chain's 1 um length, which gives 3.618 ns (transistors 3.629 ns), and model_access_ss catches it.
+
+**Injection gain of the offset bench after the earlier sae (fixed).** The bench's fine trimmed ramp reached only
+7.4 mV at ff_85C_1v98 with the old gains, because the injected current has less time to charge the floating
+lines before sae. A first correction went the wrong way (the gain is source volts per volt of differential, so a
+lower gain shortens the reach) and left 5.2 to 7.4 mV at every corner. The gains are now 110, 135 and 185 for the
+three supplies, from the reach measured per unit of gain at each corner.
+
+**Delay line returns in one step.** The main delay line now has long-channel pull-ups only, short pull-downs and a
+reset device on each middle node driven by clkn, so its twenty nodes return together when the clock falls
+rather than as a second slow wave. Three versions were run on the offset bench at ss_0C_1v62 (two samples each,
+the number of Newton iterations being the figure that other runs on the machine do not move) and on the timing
+bench:
+
+| Delay line | offset bench iterations | timing bench supply at tt_25C_1v80 (uA) |
+|---|---|---|
+| as before | 54,722 | 101.5 |
+| reset device on each middle node | 44,515 | 103.3 |
+| short pull-down, no reset | 55,254 to 56,398 | 99.9 |
+| short pull-down and reset | 45,104 to 45,496 | 101.4 |
+
+Ten fast edges in a row cost as many time points as ten slow ones; only the reset removes them. The reset alone
+costs 1.8 uA, in the clkn load and in the pull-ups that it briefly fights, and the short pull-downs pay for it by
+taking the long gate off each cell's input. The windows move by less than 0.07 ns at tt_25C_1v80 and 0.12 ns at
+ss_0C_1v62, and every gap of the timing bench keeps its sign.
