@@ -627,3 +627,30 @@ Ten fast edges in a row cost as many time points as ten slow ones; only the rese
 costs 1.8 uA, in the clkn load and in the pull-ups that it briefly fights, and the short pull-downs pay for it by
 taking the long gate off each cell's input. The windows move by less than 0.07 ns at tt_25C_1v80 and 0.12 ns at
 ss_0C_1v62, and every gap of the timing bench keeps its sign.
+
+**Offsets after the earlier sae.** All 120 offset runs met their rows before the CI run (`signoff sim
+signoff/ikat.toml offset`, this session): sense_offset at most 6.05 mV, ripple_offset 7.73 mV at 150 mV and
+7.29 mV at 250 mV, all at ss_0C_1v62, against 4.94, 6.50 and 8.27 mV in the CI run of bee7cf1. The margin at
+ss_0C_1v62 is smaller than before. Sample 1 there (untrimmed -0.61 mV) ends at code 12 with 6.05 mV, three to
+four steps from the code that its untrimmed offset calls for, so calibration and the bench's read ramp still see
+that amplifier differently, as the entry 'Calibration and read see different steps' describes. With 150 mV of
+ripple, sample 6 keeps 1.53 mV at the high supply level and 7.73 mV at the low one. Not fixed: the 250 mV
+stretch row is now met, and the binding rows keep 0.27 mV or more.
+
+**Delay-line edges with the new line (R20).** The comparison with a reference run was repeated on the macro deck
+of this circuit over 0 to 700 ns at tt_25C_1v80 (scratch decks from a `signoff sim` run folder, edges at half the
+supply on every saved signal):
+
+| Setting | CPU s | Accepted points | Iterations | Largest edge shift |
+|---|---|---|---|---|
+| reference (reltol 1e-3, chgtol 1e-15, no bypass) | 247 | 7204 | 36,133 | |
+| bench (reltol 2e-3, chgtol 1e-15, bypass) | 131 | 5384 | 26,503 | 0.114 ns, sae falling in a calibration firing; 0.064 ns in accesses |
+| default chgtol (1e-14) | 79 | 3184 | 17,533 | 0.382 ns, pre0 rising after a calibration firing |
+
+The reference took 20% fewer points than with the old delay line (9024). The bench keeps chgtol = 1e-15, and the
+calibration firings' falling edges stay just over 0.1 ns (delay_line_edges in `signoff/pending`).
+
+**Bench CPU time after these changes.** At ss_0C_1v62 a macro run took 622 CPU s (20,160 accepted and 4,542
+rejected points, 5.21 iterations a point) with two other runs on the machine, an offset sample 48 to 52 s (42,757
+to 42,853 iterations against 54,722) and a model run 204 s. ci-runs puts one CI at about 281 CPU minutes
+against the plan's 270.
