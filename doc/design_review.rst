@@ -177,7 +177,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        drifted by up to 0.9 ns and a do latch could lose its word across one long step.
      - a read reverted in CI; the timing gaps carry numerical scatter
      - The macro bench sets chgtol = 1e-15, and the precharge window of calibration ends at the sel tap, which
-       removed the longest chain of the line (its last edge was the one that drifted most).
+       removed the longest chain of the line (its last edge was the one that drifted most). The line has
+       long-channel pull-ups only and returns in one step when the clock falls. The largest shift is 0.114 ns, in
+       a calibration firing, so delay_line_edges stays in signoff/pending.
      - edge comparison of the macro deck against a reference run on one window (doc/notes.md); macro.errors at
        every corner
    * - R21

@@ -27,14 +27,12 @@ do[3:0] <-- do latches (ikat_io) <----+          + ikat_write_driver
 
 ## Results
 
-The figures come from one `.ci/run` in a clean clone of commit bee7cf1 with an empty HOME (`signoff run` of
-both configurations, eight runs at a time on 8 cores), which ended in `SIGNOFF PASS` for the drawn column and
-`SIGNOFF OPEN` for the macro, open only on model_access_ss, which `signoff/pending` lists; both planted faults
-of the macro's configuration were caught. The macro, offset, hold and half-select figures equal those of the
-earlier CI run of 2233e51, whose circuit is the same. The four drawn columns of every macro,
-offset and hold run are the extraction of `layout/ikat_column_sense.tcl` (capacitance only); the other twelve
-columns, the timing block, decoder and io are schematics. The controller runs in d_cosim in every macro and
-offset run. Rows that are not met are listed in `signoff/pending`.
+The figures come from one `.ci/run` in a clean clone of commit fe64358 with an empty HOME (`signoff run` of
+both configurations, eight runs at a time on 8 cores), which ended in `SIGNOFF PASS` for the drawn column and for
+the macro, with every planted fault caught. The four drawn columns of every macro, offset and hold run are the
+extraction of `layout/ikat_column_sense.tcl` (capacitance only); the other twelve columns, the timing block,
+decoder and io are schematics. The controller runs in d_cosim in every macro and offset run. Items of the
+project's own that are not met are listed in `signoff/pending`.
 
 | Row (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | Status |
 |---|---|---|---|---|---|---|
@@ -42,20 +40,20 @@ offset run. Rows that are not met are listed in `signoff/pending`.
 | pattern, errors (0) | 0 | 0 | 0 | 0 | 0 | met |
 | ripple_pattern at 150 mV, errors (0) | 0 | 0 | 0 | 0 | 0 | met |
 | ripple_pattern at 250 mV, errors (stretch) | 0 | 0 | 0 | 0 | 0 | met |
-| read_access, ns (at most 5) | 2.52 | 3.84 | 1.95 | 2.28 | 3.37 | met |
-| read_access_stretch, ns (at most 3.5) | 2.52 | 3.84 | 1.95 | 2.28 | 3.37 | missed at ss, gates nothing |
-| read access at 150 / 250 mV, ns (reported) | 2.72 / 2.90 | 4.36 / 4.85 | 2.05 / 2.12 | 2.39 / 2.50 | 3.89 / 4.39 | reported |
-| bitline_differential, mV (at least 60) | 170 | 159 | 172 | 150 | 180 | met |
-| supply_current, uA (at most 200) | 198.6 | | | | | met |
-| sense_offset, mV (at most 8, 12 samples) | 5.13 | 4.94 | 3.17 | 4.42 | 4.71 | met |
-| sense_offset_untrimmed, mV (reported) | 18.6 | 19.4 | 20.4 | 27.3 | 16.7 | reported |
-| ripple_offset at 150 mV, mV (at most 8, 6 samples) | 3.40 | 6.50 | 4.66 | 3.41 | 6.09 | met |
-| ripple_offset at 250 mV, mV (stretch) | 3.14 | 8.27 | 4.78 | 3.38 | 5.66 | missed at ss, gates nothing |
+| read_access, ns (at most 5) | 2.23 | 3.41 | 1.78 | 2.09 | 3.02 | met |
+| read_access_stretch, ns (at most 3.5) | 2.23 | 3.41 | 1.78 | 2.09 | 3.02 | met |
+| read access at 150 / 250 mV, ns (reported) | 2.42 / 2.59 | 3.87 / 4.29 | 1.86 / 1.92 | 2.20 / 2.30 | 3.50 / 3.84 | reported |
+| bitline_differential, mV (at least 60) | 122 | 117 | 118 | 96 | 131 | met |
+| supply_current, uA (at most 200) | 191.3 | | | | | met |
+| sense_offset, mV (at most 8, 12 samples) | 5.58 | 6.05 | 3.90 | 4.88 | 5.02 | met |
+| sense_offset_untrimmed, mV (reported) | 19.8 | 13.8 | 21.6 | 29.3 | 18.3 | reported |
+| ripple_offset at 150 mV, mV (at most 8, 6 samples) | 2.67 | 7.73 | 2.73 | 3.68 | 6.75 | met |
+| ripple_offset at 250 mV, mV (stretch) | 2.87 | 7.29 | 2.80 | 6.19 | 6.65 | met |
 | hold, V (at most 0.3, 85 C) | 0.0103 | 0.0086 | 0.0136 | 0.0169 | 0.0064 | met |
 | half_select_hold, upsets (0, the project's own, 0/150/250 mV) | 0 | 0 | 0 | 0 | 0 | met |
-| column_bitline_differential, mV (at least 60, drawn column alone) | 162 | 111 | 203 | 159 | 150 | met |
-| model_agreement, % (at most 15) | 1.0 | 1.6 | 1.2 | 1.9 | 1.2 | met |
-| model_access_ss, ns (at most 3.5, the project's own, model) | | 3.748 | | | | missed, pending |
+| column_bitline_differential, mV (at least 60, drawn column alone) | 124 | 83 | 156 | 121 | 114 | met |
+| model_agreement, % (at most 15) | 0.0 | 0.7 | 0.8 | 1.4 | 0.1 | met |
+| model_access_ss, ns (at most 3.5, the project's own, model) | | 3.344 | | | | met |
 | logic_bench, failures (0) | 0 | | | | | met |
 | logic_reset, unknown outputs (0) | 0 | | | | | met |
 | flow_violations (0) | 0 | | | | | met |
@@ -63,11 +61,11 @@ offset run. Rows that are not met are listed in `signoff/pending`.
 | flow_hold_slack, ns (at least 0, slow and fast Liberty) | 0.19 | | | | | met |
 
 The offset figures are the worst of their samples. The macro's timing gaps are positive at every corner and
-ripple level: the wordline falls 0.44 to 1.17 ns before the accessed column's precharge returns
-(wl_pre_gap_ns), wd_en falls 0.19 to 0.47 ns before sel (wd_sel_gap_ns), and the last predecode line settles
-1.33 to 1.84 ns before dec_en. Under ripple the supply edge reached sae, a write's flip and a calibration
-sample at every corner, except the write's flip at fs_85C_1v98. Each macro run took 5.2 to 5.5 Newton
-iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
+ripple level: the wordline falls 0.40 to 1.16 ns before the accessed column's precharge returns
+(wl_pre_gap_ns), wd_en falls 0.19 to 0.45 ns before sel (wd_sel_gap_ns), and the last predecode line settles
+1.32 to 1.84 ns before dec_en. Under ripple the supply edge reached sae and a calibration sample at every corner
+and level, and a write's flip everywhere except at fs_85C_1v98 and at ss_0C_1v62 with 250 mV. Each macro run
+took 4.9 to 5.3 Newton iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
 wiring; `doc/column_layout.png` shows it. The model rows come from the model bench (block runs, the real-number
 model in Icarus, and a short read of the whole macro on transistors at the same corner), the logic rows from
 Icarus runs of the controller around the model, and the flow rows from one run of the kit's stock OpenROAD flow
@@ -123,25 +121,24 @@ packages, prints the time after each step and calls `make test`.
 
 ## Bench CPU time
 
-One run of each bench at ss_0C_1v62, alone on the machine (one ngspice thread, `signoff sim ... -j 1`, on the
-circuit of commits 2233e51 to bee7cf1, which is the same), times the runs that `signoff run` makes (counted with the workspace's
-ci-runs tool):
+One run of each bench at ss_0C_1v62 (one ngspice thread, `signoff sim ... -j 1`) times the runs that `signoff run`
+makes, counted with the workspace's ci-runs tool. The macro run and two offset samples were timed alone on the
+circuit of commit fe64358 and the model run beside two other runs; hold, half_select, flow and column come from
+earlier runs alone, on blocks that have not changed since.
 
 | Bench | CPU a run at ss_0C_1v62 | Budget a run | Runs in CI | CPU minutes |
 |---|---|---|---|---|
-| macro | 795 s (5.39 Newton iterations an accepted point) | 600 s | 15 | 198.8 |
-| offset | 69 s (5.5 iterations a point) | 44 s | 120 | 138.0 |
+| macro | 541 s (5.21 Newton iterations an accepted point) | 600 s | 15 | 135.2 |
+| offset | 42.7 and 43.9 s | 44 s | 120 | 87.8 |
 | hold | 12.7 s | 20 s | 10 (5 of them the hold fault's) | 2.1 |
 | half_select | 1.3 s | | 15 | 0.3 |
-| model | 259 s (the short macro read about 230 s of it) | | 5 | 21.6 |
+| model | 204 s (most of it the short macro read) | | 6 (1 of them the timing fault's) | 20.4 |
 | logic | about 1 s | | 2 (1 of them the logic fault's) | 0.0 |
 | flow | 126 s (two threads, 101 s of wall time) | | 1 | 2.1 |
 | column (drawn column's configuration) | 2.4 s | | 5 | 0.2 |
-| sum | | | 173 | 363.1 |
+| sum | | | 174 | 248.1 |
 
-The model, logic and flow rows were timed alone at ss_0C_1v62 on the circuit of this commit (the flow and logic
-benches take no corner). The sum is over the plan's 270 CPU minutes, and the macro and offset benches are over
-their budgets a run, so ci_time stays in `signoff/pending`. Under CI's load (eight runs at a time) a macro run
-took 743 to 845 CPU s, a model run 242 to 248 s and an offset sample 55 to 81 s. The whole `.ci/run` of bee7cf1
-in a clean clone took 46.6 minutes (352 CPU minutes) on this machine (`nproc` 8), 46 of them in `signoff run`;
-on 2 cores it would take about 180 minutes, past CI's limit.
+The sum is inside the plan's 270 CPU minutes. Under CI's load (eight runs at a time) a macro run took 468 to
+616 CPU s and an offset sample 38 to 51 s. The whole `.ci/run` of fe64358 in a clean clone took 35.1 minutes on
+this machine (`nproc` 8), 34.8 of them in `signoff run`. On 2 cores the simulation alone would take about 124
+minutes, past CI's limit of 120, so a 2-core machine cannot land the whole CI yet.

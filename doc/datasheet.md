@@ -32,7 +32,7 @@ the bench's source resistors.
 | clock | 50 MHz | accesses start at the rising edge |
 | setup of a, di and we | 2 ns | the input latches are transparent while clk is low |
 | hold of a, di and we | 0.3 ns | the input latches close on the earliest clock in the macro |
-| read access, clk to do within 10% of its rail | 3.84 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
+| read access, clk to do within 10% of its rail | 3.41 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
 | do held | until the next accepted read | |
 | calibration | 23 clock cycles from the release of rst_n | cal_done rises at a falling edge |
 | first access | the rising edge after cal_done | earlier accesses are ignored |
@@ -45,8 +45,9 @@ column of each bit and its data lines are released, while the other three column
 wordline rises for a self-timed pulse. In a read, the cell's high node pulls one bitline of each pair up through
 its access device, the mux leg passes the pair to the bit's data lines, and sae fires the latch. The wordline of
 a read ends once sae has fired. The decision is held in an output latch and passed to do through a latch that
-is open only in accepted reads. That latch closes one delay cell before sae falls, so it has closed before the
-amplifier resets. In a write, the write driver drives the data lines full swing once their precharge has let
+is open only in accepted reads, a clocked inverter with a clocked keeper in front of the do driver, so the
+decision reaches do through two stages. That latch closes one delay cell before sae falls, so it has closed
+before the amplifier resets. In a write, the write driver drives the data lines full swing once their precharge has let
 go. The wordline falls first, then wd_en, then sel, and the accessed column's precharge returns with sel, all in
 the high half of clk, so the bitlines rest at ground whether the clock stops high or low.
 
@@ -102,20 +103,20 @@ a calibration firing follows from its untrimmed offset and trim step, and a read
 with the sign of the residual set by the stored bit. The model bench (`python3 -m ikat.model_bench`) measures
 the figures at one corner from block runs on the same netlists as the macro (the timing block with the decoder,
 the drawn column with its output path, and a trip-point run of one amplifier at three codes), runs the model in
-Icarus, and reads the same short sequence on the whole macro in ngspice. In the CI run of bee7cf1:
+Icarus, and reads the same short sequence on the whole macro in ngspice. In the clean-clone CI run of fe64358:
 
 | Corner | t_sae (ns) | t_wl (ns) | slope (mV/ns) | tau (ns) | t_out (ns) | step (mV) | model access (ns) | transistors (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 0.919 | 0.432 | 321 | 0.202 | 0.856 | 5.18 | 2.469 | 2.494 | 1.0% |
-| ss_0C_1v62 | 1.305 | 0.613 | 213 | 0.297 | 1.371 | 2.88 | 3.748 | 3.808 | 1.6% |
-| ff_85C_1v98 | 0.738 | 0.344 | 405 | 0.186 | 0.642 | 8.14 | 1.970 | 1.945 | 1.2% |
-| fs_85C_1v98 | 0.857 | 0.396 | 312 | 0.209 | 0.726 | 9.00 | 2.244 | 2.288 | 1.9% |
-| sf_0C_1v62 | 1.130 | 0.538 | 287 | 0.313 | 1.111 | 2.53 | 3.321 | 3.281 | 1.2% |
+| tt_25C_1v80 | 0.803 | 0.435 | 300 | 0.213 | 0.705 | 5.17 | 2.224 | 2.223 | 0.0% |
+| ss_0C_1v62 | 1.144 | 0.618 | 203 | 0.299 | 1.125 | 2.91 | 3.344 | 3.367 | 0.7% |
+| ff_85C_1v98 | 0.643 | 0.347 | 374 | 0.202 | 0.508 | 8.18 | 1.784 | 1.770 | 0.8% |
+| fs_85C_1v98 | 0.744 | 0.400 | 286 | 0.224 | 0.591 | 8.99 | 2.046 | 2.075 | 1.4% |
+| sf_0C_1v62 | 0.992 | 0.542 | 273 | 0.311 | 0.908 | 2.52 | 2.979 | 2.981 | 0.1% |
 
 The drawn latch resolves in nearly the same time for any dV between 80 and 260 mV, so tau is taken as the growth
-time of its output differential and swing (3.3 to 5.4 V) is an effective value that reproduces the resolve time
+time of its output differential and swing (2.3 to 4.0 V) is an effective value that reproduces the resolve time
 at the read's own dV. The model is therefore good near the read's operating point and overstates the effect of
-dV far from it (latch_fit_error_ns, at most 0.21 ns at 0.6 and 1.6 times the read's sae interval).
+dV far from it (latch_fit_error_ns, at most 0.26 ns at 0.6 and 1.6 times the read's sae interval).
 
 ## Cell
 
@@ -148,8 +149,8 @@ extraction (capacitance only); the twelve other columns stay schematics with est
 
 ## Results
 
-The figures come from the clean-clone CI run of commit bee7cf1 (`signoff run signoff/ikat.toml`), which equals
-the earlier run of 2233e51 on every transistor figure because the circuit is the same. In every macro, offset
+The figures come from the clean-clone CI run of commit fe64358 (`signoff run signoff/ikat.toml`), which ended
+in SIGNOFF PASS. In every macro, offset
 and hold run the four drawn columns are their extraction (capacitance only) and the other blocks are schematics
 with estimated wire loads. The model figures come from the model bench in the same run, and the controller's
 from its Icarus benches and its flow.
@@ -157,19 +158,19 @@ from its Icarus benches and its flow.
 | Figure (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | From |
 |---|---|---|---|---|---|---|
 | pattern errors (0), also at 150 and 250 mV of ripple | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
-| read access, ns (5, stretch 3.5) | 2.52 | 3.84 | 1.95 | 2.28 | 3.37 | macro, extracted column |
-| read access at 150 / 250 mV of ripple, ns | 2.72 / 2.90 | 4.36 / 4.85 | 2.05 / 2.12 | 2.39 / 2.50 | 3.89 / 4.39 | macro, extracted column |
-| bitline differential at sae, mV (at least 60) | 170 | 159 | 172 | 150 | 180 | macro, extracted column |
-| bitline differential of the drawn column alone, mV (at least 60) | 162 | 111 | 203 | 159 | 150 | column bench, extracted |
-| supply current, uA (200) | 198.6 | | | | | macro, extracted column |
-| offset after calibration, worst of 12 samples, mV (8) | 5.13 | 4.94 | 3.17 | 4.42 | 4.71 | offset bench, extracted column |
-| offset before calibration, worst of 12 samples, mV | 18.6 | 19.4 | 20.4 | 27.3 | 16.7 | offset bench, extracted column |
-| offset at 150 mV of ripple, worst of 6, mV (8) | 3.40 | 6.50 | 4.66 | 3.41 | 6.09 | offset bench, extracted column |
-| offset at 250 mV of ripple, worst of 6, mV (stretch 8) | 3.14 | 8.27 | 4.78 | 3.38 | 5.66 | offset bench, extracted column |
+| read access, ns (5, stretch 3.5) | 2.23 | 3.41 | 1.78 | 2.09 | 3.02 | macro, extracted column |
+| read access at 150 / 250 mV of ripple, ns | 2.42 / 2.59 | 3.87 / 4.29 | 1.86 / 1.92 | 2.20 / 2.30 | 3.50 / 3.84 | macro, extracted column |
+| bitline differential at sae, mV (at least 60) | 122 | 117 | 118 | 96 | 131 | macro, extracted column |
+| bitline differential of the drawn column alone, mV (at least 60) | 124 | 83 | 156 | 121 | 114 | column bench, extracted |
+| supply current, uA (200) | 191.3 | | | | | macro, extracted column |
+| offset after calibration, worst of 12 samples, mV (8) | 5.58 | 6.05 | 3.90 | 4.88 | 5.02 | offset bench, extracted column |
+| offset before calibration, worst of 12 samples, mV | 19.8 | 13.8 | 21.6 | 29.3 | 18.3 | offset bench, extracted column |
+| offset at 150 mV of ripple, worst of 6, mV (8) | 2.67 | 7.73 | 2.73 | 3.68 | 6.75 | offset bench, extracted column |
+| offset at 250 mV of ripple, worst of 6, mV (stretch 8) | 2.87 | 7.29 | 2.80 | 6.19 | 6.65 | offset bench, extracted column |
 | stored-low node after 50 us at 85 C, V (0.3) | 0.010 | 0.009 | 0.014 | 0.017 | 0.006 | hold bench, extracted column |
 | half-selected cell upsets at 0, 150 and 250 mV (0) | 0 | 0 | 0 | 0 | 0 | half-select bench, schematic |
-| model read access, ns | 2.469 | 3.748 | 1.970 | 2.244 | 3.321 | model |
-| model against transistors, % (15) | 1.0 | 1.6 | 1.2 | 1.9 | 1.2 | model bench |
+| model read access, ns (3.5 at ss_0C_1v62) | 2.224 | 3.344 | 1.784 | 2.046 | 2.979 | model |
+| model against transistors, % (15) | 0.0 | 0.7 | 0.8 | 1.4 | 0.1 | model bench |
 
 The controller's bench reports no failure and its reset test no unknown output, and the routed controller has
 no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column covers 3008 um2.
@@ -180,27 +181,25 @@ no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column
 
 ![Bitline differential at sae](bitline_corners.png)
 
-The three plots are drawn from the values of the CI run of bee7cf1 by `make datasheet-plots`. Every mismatch
-sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 27 mV. On the model,
-calibration over 1,000 offset draws a corner, at the untrimmed sigma and step measured in that run, keeps 99.4 to
+The three plots are drawn from the values of the CI run of fe64358 by `make datasheet-plots`. Every mismatch
+sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 29 mV. On the model,
+calibration over 1,000 offset draws a corner, at the untrimmed sigma and step measured in that run, keeps 99.1 to
 100% of the draws within 8 mV (doc/model_records.md).
 
 ### Not yet met
 
-- The read access at ss_0C_1v62 is 3.84 ns, over the 3.5 ns stretch limit, and so is the model's (3.748 ns,
-  the project's own row model_access_ss). The drawn latch takes about 1 ns at that corner to resolve, mostly in
-  the common-mode rise of its outputs through three PMOS in series. A stronger tail and latch would bring the
-  access to about 3.44 ns but cost about 2 uA at tt_25C_1v80, where the supply current is 198.6 of 200 uA.
-- Because model_access_ss is not met, the planted timing fault that must move a figure of the model (one delay
-  cell too many in the sae chain, +0.135 ns on the model at ss_0C_1v62) has no row to catch it yet.
-- The offset at ss_0C_1v62 with 250 mV of ripple is 8.27 mV in one of six samples, over the 8 mV stretch limit.
-- One CI run costs 352 CPU minutes against the plan's 270, and takes 46.6 minutes on 8 cores.
+- Every row of the specification is met. Of the project's own checks, the delay line's falling edges in the macro
+  bench stay within 0.064 ns of a reference run at tighter tolerances in accesses but move by up to 0.114 ns in
+  calibration firings, against a target of 0.1 ns (delay_line_edges in `signoff/pending`).
+- The margins are smallest at ss_0C_1v62, where one sample ends calibration at 6.05 mV and one with 150 mV of
+  ripple at 7.73 mV, against 8 mV.
+- On a 2-core machine the whole CI would take about 124 minutes, past its 120-minute limit.
 
 ![A read at tt_25C_1v80](read_tt.png)
 
 The plot shows a read of row 0 at tt_25C_1v80 while the other fifteen cells of its column hold the opposite
-data (macro bench, `signoff sim` of commit 2233e51, whose circuit is the one above, with the column
-extracted, cycle 32, written by `make plot`).
+data (macro bench, a `signoff sim` run of the circuit of commit fe64358 with the column extracted, cycle 32,
+written by `make plot`).
 The wordline falls once sae has fired; both bitlines then rise together by the amplifier's kickback, after the
 decision.
 

@@ -1,32 +1,35 @@
 # Records on the model
 
 These runs are too long for CI and use the real-number model with the controller itself (model/ikat_macro_model.sv
-and rtl/ikat_cal_ctrl.sv in Icarus). They were run by hand on commit bee7cf1 and are not part of `make test`.
+and rtl/ikat_cal_ctrl.sv in Icarus). The calibration yield was run with the make target below on commit
+fe64358 and the long pattern on commit bee7cf1, whose model and controller are the same. Neither is part of
+`make test`.
 
 ## Calibration yield
 
 Each corner draws 1,000 untrimmed offsets from a normal distribution (seed 1) and calibrates each with the
 controller's own search, at that corner's trim step. The sigma is the rms of the twelve untrimmed offsets of the
-offset bench in the CI run of bee7cf1 (`offset.untrimmed_mv`, extracted column, which prints magnitudes), and the
-step is the mean of the offset bench's `step_mv` over the samples that printed one. Offsets beyond the trim's
+offset bench in the clean-clone CI run of fe64358 (`offset.untrimmed_mv`, extracted column, which prints
+magnitudes), and the step is the mean of the offset bench's `step_mv` over the samples that printed one. Offsets beyond the trim's
 range end at code 0 or 15 and keep their excess.
 
     make logic-yield SIGMA_MV=<sigma> STEP_MV=<step> DRAWS=1000 DRAW_SEED=1
 
 | Corner | Sigma (mV) | Step (mV) | Within 8 mV | Worst residual (mV) | Codes at a rail |
 |---|---|---|---|---|---|
-| tt_25C_1v80 | 9.69 | 3.50 | 100.0% | 7.31 | 8 |
-| ss_0C_1v62 | 9.64 | 2.24 | 99.4% | 17.20 | 105 |
-| ff_85C_1v98 | 12.28 | 5.63 | 100.0% | 2.81 | 1 |
-| fs_85C_1v98 | 15.21 | 5.92 | 99.9% | 8.06 | 6 |
-| sf_0C_1v62 | 8.13 | 1.87 | 99.4% | 14.66 | 110 |
+| tt_25C_1v80 | 10.44 | 3.42 | 99.9% | 10.68 | 17 |
+| ss_0C_1v62 | 8.94 | 1.90 | 99.1% | 17.37 | 141 |
+| ff_85C_1v98 | 13.32 | 5.76 | 100.0% | 2.88 | 3 |
+| fs_85C_1v98 | 16.90 | 5.67 | 99.7% | 16.21 | 14 |
+| sf_0C_1v62 | 7.15 | 1.38 | 99.4% | 15.01 | 183 |
 
-The untrimmed sigma on the extracted column is about twice the 5 mV of the offset budget, and the step at
-ss_0C_1v62 and sf_0C_1v62 leaves a range of about 14 to 17 mV each way. Six draws in 1,000 miss 8 mV at those two
-corners, and one at fs_85C_1v98 misses it by 0.06 mV. The twelve transistor samples of each corner in CI all met
-8 mV (doc/datasheet.md, Results), so these misses lie beyond what CI's samples reach. The model's residual ignores
-ripple, kickback and the spread of the step between samples, so the figures are an estimate of the yield, not a
-bound.
+The untrimmed sigma on the extracted column is about twice the 5 mV of the offset budget, and the mean step at
+ss_0C_1v62 and sf_0C_1v62 leaves a range of only about 10 to 14 mV each way, so 6 to 9 draws in 1,000 miss 8 mV
+there. At tt_25C_1v80 and fs_85C_1v98 the misses are draws beyond the range too (sigma 10.4 and 16.9 mV). The
+mean step includes one near-zero or negative figure at ss_0C_1v62 and sf_0C_1v62, where the bench's ramp could
+not resolve it. The twelve transistor samples of each corner in CI all met 8 mV (doc/datasheet.md, Results), so
+these misses lie beyond what CI's samples reach. The model's residual ignores ripple, kickback and the spread of
+the step between samples, so the figures are an estimate of the yield, not a bound.
 
 ## Long random pattern
 

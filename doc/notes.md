@@ -634,8 +634,9 @@ signoff/ikat.toml offset`, this session): sense_offset at most 6.05 mV, ripple_o
 ss_0C_1v62 is smaller than before. Sample 1 there (untrimmed -0.61 mV) ends at code 12 with 6.05 mV, three to
 four steps from the code that its untrimmed offset calls for, so calibration and the bench's read ramp still see
 that amplifier differently, as the entry 'Calibration and read see different steps' describes. With 150 mV of
-ripple, sample 6 keeps 1.53 mV at the high supply level and 7.73 mV at the low one. Not fixed: the 250 mV
-stretch row is now met, and the binding rows keep 0.27 mV or more.
+ripple, sample 6 keeps 1.53 mV at the high supply level and 7.73 mV at the low one. Not fixed: every row
+is met, the 250 mV stretch row among them, and the binding rows keep at least 0.27 mV to their limit. The CI run
+of fe64358 gave the same figures.
 
 **Delay-line edges with the new line (R20).** The comparison with a reference run was repeated on the macro deck
 of this circuit over 0 to 700 ns at tt_25C_1v80 (scratch decks from a `signoff sim` run folder, edges at half the
@@ -650,7 +651,9 @@ supply on every saved signal):
 The reference took 20% fewer points than with the old delay line (9024). The bench keeps chgtol = 1e-15, and the
 calibration firings' falling edges stay just over 0.1 ns (delay_line_edges in `signoff/pending`).
 
-**Bench CPU time after these changes.** At ss_0C_1v62 a macro run took 622 CPU s (20,160 accepted and 4,542
-rejected points, 5.21 iterations a point) with two other runs on the machine, an offset sample 48 to 52 s (42,757
-to 42,853 iterations against 54,722) and a model run 204 s. ci-runs puts one CI at about 281 CPU minutes
-against the plan's 270.
+**Bench CPU time after these changes (ci_time, met).** At ss_0C_1v62 a macro run took 622 CPU s (20,160
+accepted and 4,542 rejected points, 5.21 iterations a point) with two to five other runs on the machine and
+541 CPU s alone, two offset samples 42.7 and 43.9 s alone (42,757 and 42,853 iterations against 54,722), and a
+model run 204 s beside two other runs. ci-runs puts one CI at about 248 CPU minutes against the plan's 270, and
+the clean-clone `.ci/run` of fe64358 took 35.1 minutes on 8 cores, with every macro run between 468 and 616 CPU s
+and every offset sample between 38 and 51 s under CI's load.
