@@ -657,3 +657,22 @@ accepted and 4,542 rejected points, 5.21 iterations a point) with two to five ot
 model run 204 s beside two other runs. ci-runs puts one CI at about 248 CPU minutes against the plan's 270, and
 the clean-clone `.ci/run` of fe64358 took 35.1 minutes on 8 cores, with every macro run between 468 and 616 CPU s
 and every offset sample between 38 and 51 s under CI's load.
+
+**Corner crossings after these changes.** `make crossings` was run again on this circuit. No block failed, every
+cell kept its data, and the timing bench gave 0 wordline, gate and do errors at every crossing:
+
+| Crossing | sae after wordline (ns) | smallest timing gap (ns) |
+|---|---|---|
+| ss, 1.62 V, 85 C | 0.579 | 0.141 (pre to wd_en) |
+| ff, 1.62 V, 85 C | 0.397 | 0.094 (pre to wd_en) |
+| ff, 1.98 V, 0 C | 0.282 | 0.078 (pre to wd_en) |
+| fs, 1.62 V, 0 C | 0.440 | 0.121 (pre to wd_en) |
+| sf, 1.98 V, 85 C | 0.358 | 0.094 (pre to wd_en) |
+
+At ff with 1.98 V and 0 C sae comes 0.282 ns after the wordline, earlier than the 0.303 ns at ff_85C_1v98 that the
+column bench uses, so that crossing is still not covered by the column bench, as before.
+
+**Ripple at other phases.** With 150 mV of ripple the macro ran at three more phases of the wave (the bench's
+phase moved by 2.86, 8.57 and 14.29 ns, `signoff sim ... --at ripple_shift_ns`) at ss_0C_1v62 and sf_0C_1v62:
+0 errors in all six runs, with access times of 3.86 to 3.87 ns and 3.45 to 3.51 ns, and the edges reaching sae
+three or four times and a write's flip up to twice.
