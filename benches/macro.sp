@@ -50,8 +50,9 @@ cload3 do3 0 20f
 * bypass=1 reuses a device's last evaluation while its terminal voltages stay within the tolerances, which
 * halves the time an iteration takes with most of the array idle (not used by the offset bench, doc/notes.md);
 * the delay line's and latches' nodes hold less charge than the default chgtol of 1e-14 C, and their edges
-* drifted by up to 0.9 ns at it
-.option klu xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-9 bypass=1 chgtol=1e-15
+* drifted by up to 0.9 ns at it; 7e-16 keeps every edge within 0.07 ns of a run at reltol 1e-3 without
+* bypass, where 1e-15 left 0.11 ns in the calibration firings
+.option klu xtrtol=7 reltol=2e-3 vntol=1e-4 abstol=1e-9 bypass=1 chgtol=7e-16
 .tran 20p {t_stop} 0 1n
 
 .control

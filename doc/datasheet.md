@@ -37,6 +37,10 @@ the bench's source resistors.
 | calibration | 23 clock cycles from the release of rst_n | cal_done rises at a falling edge |
 | first access | the rising edge after cal_done | earlier accesses are ignored |
 
+do is valid from the read access time until the next accepted read. Before the access time it can move. In the
+first read after calibration the output latch still holds the amplifier's last calibration decision, which
+reaches do as soon as the do latch opens and is replaced by the read's data at the access time.
+
 ## Operation
 
 At rest every bitline and data-line pair is held at ground, the row decoder is precharged and the sense
@@ -188,12 +192,9 @@ calibration over 1,000 offset draws a corner, at the untrimmed sigma and step me
 
 ### Not yet met
 
-- Every row of the specification is met. Of the project's own checks, the delay line's falling edges in the macro
-  bench stay within 0.064 ns of a reference run at tighter tolerances in accesses but move by up to 0.114 ns in
-  calibration firings, against a target of 0.1 ns (delay_line_edges in `signoff/pending`).
-- The margins are smallest at ss_0C_1v62, where one sample ends calibration at 6.05 mV and one with 150 mV of
-  ripple at 7.73 mV, against 8 mV.
-- On a 2-core machine the whole CI would take about 124 minutes, past its 120-minute limit.
+Every row of the specification is met, and so are the project's own checks. The margins are smallest at
+ss_0C_1v62, where one sample ends calibration at 6.05 mV and one with 150 mV of ripple at 7.73 mV, against 8 mV.
+On a 2-core machine the whole CI would take about 124 minutes, past its 120-minute limit.
 
 ![A read at tt_25C_1v80](read_tt.png)
 

@@ -648,8 +648,21 @@ supply on every saved signal):
 | bench (reltol 2e-3, chgtol 1e-15, bypass) | 131 | 5384 | 26,503 | 0.114 ns, sae falling in a calibration firing; 0.064 ns in accesses |
 | default chgtol (1e-14) | 79 | 3184 | 17,533 | 0.382 ns, pre0 rising after a calibration firing |
 
-The reference took 20% fewer points than with the old delay line (9024). The bench keeps chgtol = 1e-15, and the
-calibration firings' falling edges stay just over 0.1 ns (delay_line_edges in `signoff/pending`).
+The reference took 20% fewer points than with the old delay line (9024). Three more settings of the bench deck on
+the same window, against the same reference:
+
+| Setting | CPU s (three runs at a time) | Accepted points | Iterations | Largest edge shift |
+|---|---|---|---|---|
+| reltol 1.5e-3 | 221 | 6018 | 29,856 | 1.161 ns, see below; 0.11 ns otherwise |
+| chgtol 5e-16 | 207 | 6038 | 28,848 | 0.048 ns, pre0 rising in an access |
+| chgtol 7e-16 | 199 | 5686 | 27,347 | 0.070 ns, pre0 rising after a calibration firing |
+
+The macro bench now uses chgtol = 7e-16 (delay_line_edges, met), for about 3% more iterations than 1e-15. The
+1.16 ns at reltol 1.5e-3 is not the delay line. In the first read after calibration (cycle 32) do fell at 651.00 ns
+in that run and at 652.16 ns in the reference: the amplifiers' output latches still held their last calibration
+decision, which sits near zero input and came out the other way in that run, and it passes to do as soon as
+the do latch opens. The read's own data arrives at the access time in both runs. The datasheet says that do
+can move before the access time.
 
 **Bench CPU time after these changes (ci_time, met).** At ss_0C_1v62 a macro run took 622 CPU s (20,160
 accepted and 4,542 rejected points, 5.21 iterations a point) with two to five other runs on the machine and
