@@ -27,7 +27,7 @@ do[3:0] <-- do latches (ikat_io) <----+          + ikat_write_driver
 
 ## Results
 
-The figures come from one `.ci/run` in a clean clone of commit fe64358 with an empty HOME (`signoff run` of
+The figures come from one `.ci/run` in a clean clone of commit ddbb92c with an empty HOME (`signoff run` of
 both configurations, eight runs at a time on 8 cores), which ended in `SIGNOFF PASS` for the drawn column and for
 the macro, with every planted fault caught. The four drawn columns of every macro, offset and hold run are the
 extraction of `layout/ikat_column_sense.tcl` (capacitance only); the other twelve columns, the timing block,
@@ -40,11 +40,11 @@ project's own that are not met are listed in `signoff/pending`.
 | pattern, errors (0) | 0 | 0 | 0 | 0 | 0 | met |
 | ripple_pattern at 150 mV, errors (0) | 0 | 0 | 0 | 0 | 0 | met |
 | ripple_pattern at 250 mV, errors (stretch) | 0 | 0 | 0 | 0 | 0 | met |
-| read_access, ns (at most 5) | 2.23 | 3.41 | 1.78 | 2.09 | 3.02 | met |
-| read_access_stretch, ns (at most 3.5) | 2.23 | 3.41 | 1.78 | 2.09 | 3.02 | met |
-| read access at 150 / 250 mV, ns (reported) | 2.42 / 2.59 | 3.87 / 4.29 | 1.86 / 1.92 | 2.20 / 2.30 | 3.50 / 3.84 | reported |
-| bitline_differential, mV (at least 60) | 122 | 117 | 118 | 96 | 131 | met |
-| supply_current, uA (at most 200) | 191.3 | | | | | met |
+| read_access, ns (at most 5) | 2.23 | 3.42 | 1.77 | 2.08 | 3.00 | met |
+| read_access_stretch, ns (at most 3.5) | 2.23 | 3.42 | 1.77 | 2.08 | 3.00 | met |
+| read access at 150 / 250 mV, ns (reported) | 2.43 / 2.58 | 3.86 / 4.24 | 1.84 / 1.91 | 2.20 / 2.29 | 3.44 / 3.78 | reported |
+| bitline_differential, mV (at least 60) | 120 | 116 | 116 | 94 | 130 | met |
+| supply_current, uA (at most 200) | 191.2 | | | | | met |
 | sense_offset, mV (at most 8, 12 samples) | 5.58 | 6.05 | 3.90 | 4.88 | 5.02 | met |
 | sense_offset_untrimmed, mV (reported) | 19.8 | 13.8 | 21.6 | 29.3 | 18.3 | reported |
 | ripple_offset at 150 mV, mV (at most 8, 6 samples) | 2.67 | 7.73 | 2.73 | 3.68 | 6.75 | met |
@@ -52,7 +52,7 @@ project's own that are not met are listed in `signoff/pending`.
 | hold, V (at most 0.3, 85 C) | 0.0103 | 0.0086 | 0.0136 | 0.0169 | 0.0064 | met |
 | half_select_hold, upsets (0, the project's own, 0/150/250 mV) | 0 | 0 | 0 | 0 | 0 | met |
 | column_bitline_differential, mV (at least 60, drawn column alone) | 124 | 83 | 156 | 121 | 114 | met |
-| model_agreement, % (at most 15) | 0.0 | 0.7 | 0.8 | 1.4 | 0.1 | met |
+| model_agreement, % (at most 15) | 0.3 | 0.3 | 1.1 | 0.9 | 1.6 | met |
 | model_access_ss, ns (at most 3.5, the project's own, model) | | 3.344 | | | | met |
 | logic_bench, failures (0) | 0 | | | | | met |
 | logic_reset, unknown outputs (0) | 0 | | | | | met |
@@ -61,11 +61,11 @@ project's own that are not met are listed in `signoff/pending`.
 | flow_hold_slack, ns (at least 0, slow and fast Liberty) | 0.19 | | | | | met |
 
 The offset figures are the worst of their samples. The macro's timing gaps are positive at every corner and
-ripple level: the wordline falls 0.40 to 1.16 ns before the accessed column's precharge returns
-(wl_pre_gap_ns), wd_en falls 0.19 to 0.45 ns before sel (wd_sel_gap_ns), and the last predecode line settles
-1.32 to 1.84 ns before dec_en. Under ripple the supply edge reached sae and a calibration sample at every corner
+ripple level: the wordline falls 0.41 to 1.11 ns before the accessed column's precharge returns
+(wl_pre_gap_ns), wd_en falls 0.19 to 0.48 ns before sel (wd_sel_gap_ns), and the last predecode line settles
+1.34 to 1.85 ns before dec_en. Under ripple the supply edge reached sae and a calibration sample at every corner
 and level, and a write's flip everywhere except at fs_85C_1v98 and at ss_0C_1v62 with 250 mV. Each macro run
-took 4.9 to 5.3 Newton iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
+took 4.8 to 5.2 Newton iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
 wiring; `doc/column_layout.png` shows it. The model rows come from the model bench (block runs, the real-number
 model in Icarus, and a short read of the whole macro on transistors at the same corner), the logic rows from
 Icarus runs of the controller around the model, and the flow rows from one run of the kit's stock OpenROAD flow
@@ -122,13 +122,13 @@ packages, prints the time after each step and calls `make test`.
 ## Bench CPU time
 
 One run of each bench at ss_0C_1v62 (one ngspice thread, `signoff sim ... -j 1`) times the runs that `signoff run`
-makes, counted with the workspace's ci-runs tool. The macro run and two offset samples were timed alone on the
-circuit of commit fe64358 and the model run beside two other runs; hold, half_select, flow and column come from
-earlier runs alone, on blocks that have not changed since.
+makes, counted with the workspace's ci-runs tool. The macro run (commit ddbb92c) and two offset samples (commit
+fe64358, the same offset circuit) were timed alone, and the model run beside two other runs; hold, half_select,
+flow and column come from earlier runs alone, on blocks that have not changed since.
 
 | Bench | CPU a run at ss_0C_1v62 | Budget a run | Runs in CI | CPU minutes |
 |---|---|---|---|---|
-| macro | 541 s (5.21 Newton iterations an accepted point) | 600 s | 15 | 135.2 |
+| macro | 569 s (5.13 Newton iterations an accepted point) | 600 s | 15 | 142.2 |
 | offset | 42.7 and 43.9 s | 44 s | 120 | 87.8 |
 | hold | 12.7 s | 20 s | 10 (5 of them the hold fault's) | 2.1 |
 | half_select | 1.3 s | | 15 | 0.3 |
@@ -136,9 +136,11 @@ earlier runs alone, on blocks that have not changed since.
 | logic | about 1 s | | 2 (1 of them the logic fault's) | 0.0 |
 | flow | 126 s (two threads, 101 s of wall time) | | 1 | 2.1 |
 | column (drawn column's configuration) | 2.4 s | | 5 | 0.2 |
-| sum | | | 174 | 248.1 |
+| sum | | | 174 | 255.1 |
 
-The sum is inside the plan's 270 CPU minutes. Under CI's load (eight runs at a time) a macro run took 468 to
-616 CPU s and an offset sample 38 to 51 s. The whole `.ci/run` of fe64358 in a clean clone took 35.1 minutes on
-this machine (`nproc` 8), 34.8 of them in `signoff run`. On 2 cores the simulation alone would take about 124
-minutes, past CI's limit of 120, so a 2-core machine cannot land the whole CI yet.
+The sum is inside the plan's 270 CPU minutes. The whole `.ci/run` of ddbb92c in a clean clone took 40.8 minutes
+on this machine (`nproc` 8), with macro runs of 598 to 799 CPU s and offset samples of 38 to 84 s under CI's
+load. The same run of fe64358 (chgtol 1e-15 in the macro bench) took 35.1 minutes an hour earlier, with macro
+runs of 468 to 616 CPU s. The machine's speed moved by about 30% over the session: the same 700 ns macro deck
+took 131 CPU s in one run and 169 s in another. On 2 cores the simulation alone would take about 128 minutes,
+past CI's limit of 120, so a 2-core machine cannot land the whole CI yet.

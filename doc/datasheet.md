@@ -32,7 +32,7 @@ the bench's source resistors.
 | clock | 50 MHz | accesses start at the rising edge |
 | setup of a, di and we | 2 ns | the input latches are transparent while clk is low |
 | hold of a, di and we | 0.3 ns | the input latches close on the earliest clock in the macro |
-| read access, clk to do within 10% of its rail | 3.41 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
+| read access, clk to do within 10% of its rail | 3.42 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
 | do held | until the next accepted read | |
 | calibration | 23 clock cycles from the release of rst_n | cal_done rises at a falling edge |
 | first access | the rising edge after cal_done | earlier accesses are ignored |
@@ -107,15 +107,15 @@ a calibration firing follows from its untrimmed offset and trim step, and a read
 with the sign of the residual set by the stored bit. The model bench (`python3 -m ikat.model_bench`) measures
 the figures at one corner from block runs on the same netlists as the macro (the timing block with the decoder,
 the drawn column with its output path, and a trip-point run of one amplifier at three codes), runs the model in
-Icarus, and reads the same short sequence on the whole macro in ngspice. In the clean-clone CI run of fe64358:
+Icarus, and reads the same short sequence on the whole macro in ngspice. In the clean-clone CI run of ddbb92c:
 
 | Corner | t_sae (ns) | t_wl (ns) | slope (mV/ns) | tau (ns) | t_out (ns) | step (mV) | model access (ns) | transistors (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 0.803 | 0.435 | 300 | 0.213 | 0.705 | 5.17 | 2.224 | 2.223 | 0.0% |
-| ss_0C_1v62 | 1.144 | 0.618 | 203 | 0.299 | 1.125 | 2.91 | 3.344 | 3.367 | 0.7% |
-| ff_85C_1v98 | 0.643 | 0.347 | 374 | 0.202 | 0.508 | 8.18 | 1.784 | 1.770 | 0.8% |
-| fs_85C_1v98 | 0.744 | 0.400 | 286 | 0.224 | 0.591 | 8.99 | 2.046 | 2.075 | 1.4% |
-| sf_0C_1v62 | 0.992 | 0.542 | 273 | 0.311 | 0.908 | 2.52 | 2.979 | 2.981 | 0.1% |
+| tt_25C_1v80 | 0.803 | 0.435 | 300 | 0.213 | 0.705 | 5.17 | 2.224 | 2.216 | 0.3% |
+| ss_0C_1v62 | 1.144 | 0.618 | 203 | 0.299 | 1.125 | 2.91 | 3.344 | 3.353 | 0.3% |
+| ff_85C_1v98 | 0.643 | 0.347 | 374 | 0.202 | 0.508 | 8.18 | 1.784 | 1.764 | 1.1% |
+| fs_85C_1v98 | 0.744 | 0.400 | 286 | 0.224 | 0.591 | 8.99 | 2.046 | 2.065 | 0.9% |
+| sf_0C_1v62 | 0.992 | 0.542 | 273 | 0.311 | 0.908 | 2.52 | 2.979 | 2.933 | 1.6% |
 
 The drawn latch resolves in nearly the same time for any dV between 80 and 260 mV, so tau is taken as the growth
 time of its output differential and swing (2.3 to 4.0 V) is an effective value that reproduces the resolve time
@@ -153,7 +153,7 @@ extraction (capacitance only); the twelve other columns stay schematics with est
 
 ## Results
 
-The figures come from the clean-clone CI run of commit fe64358 (`signoff run signoff/ikat.toml`), which ended
+The figures come from the clean-clone CI run of commit ddbb92c (`signoff run signoff/ikat.toml`), which ended
 in SIGNOFF PASS. In every macro, offset
 and hold run the four drawn columns are their extraction (capacitance only) and the other blocks are schematics
 with estimated wire loads. The model figures come from the model bench in the same run, and the controller's
@@ -162,11 +162,11 @@ from its Icarus benches and its flow.
 | Figure (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | From |
 |---|---|---|---|---|---|---|
 | pattern errors (0), also at 150 and 250 mV of ripple | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
-| read access, ns (5, stretch 3.5) | 2.23 | 3.41 | 1.78 | 2.09 | 3.02 | macro, extracted column |
-| read access at 150 / 250 mV of ripple, ns | 2.42 / 2.59 | 3.87 / 4.29 | 1.86 / 1.92 | 2.20 / 2.30 | 3.50 / 3.84 | macro, extracted column |
-| bitline differential at sae, mV (at least 60) | 122 | 117 | 118 | 96 | 131 | macro, extracted column |
+| read access, ns (5, stretch 3.5) | 2.23 | 3.42 | 1.77 | 2.08 | 3.00 | macro, extracted column |
+| read access at 150 / 250 mV of ripple, ns | 2.43 / 2.58 | 3.86 / 4.24 | 1.84 / 1.91 | 2.20 / 2.29 | 3.44 / 3.78 | macro, extracted column |
+| bitline differential at sae, mV (at least 60) | 120 | 116 | 116 | 94 | 130 | macro, extracted column |
 | bitline differential of the drawn column alone, mV (at least 60) | 124 | 83 | 156 | 121 | 114 | column bench, extracted |
-| supply current, uA (200) | 191.3 | | | | | macro, extracted column |
+| supply current, uA (200) | 191.2 | | | | | macro, extracted column |
 | offset after calibration, worst of 12 samples, mV (8) | 5.58 | 6.05 | 3.90 | 4.88 | 5.02 | offset bench, extracted column |
 | offset before calibration, worst of 12 samples, mV | 19.8 | 13.8 | 21.6 | 29.3 | 18.3 | offset bench, extracted column |
 | offset at 150 mV of ripple, worst of 6, mV (8) | 2.67 | 7.73 | 2.73 | 3.68 | 6.75 | offset bench, extracted column |
@@ -174,7 +174,7 @@ from its Icarus benches and its flow.
 | stored-low node after 50 us at 85 C, V (0.3) | 0.010 | 0.009 | 0.014 | 0.017 | 0.006 | hold bench, extracted column |
 | half-selected cell upsets at 0, 150 and 250 mV (0) | 0 | 0 | 0 | 0 | 0 | half-select bench, schematic |
 | model read access, ns (3.5 at ss_0C_1v62) | 2.224 | 3.344 | 1.784 | 2.046 | 2.979 | model |
-| model against transistors, % (15) | 0.0 | 0.7 | 0.8 | 1.4 | 0.1 | model bench |
+| model against transistors, % (15) | 0.3 | 0.3 | 1.1 | 0.9 | 1.6 | model bench |
 
 The controller's bench reports no failure and its reset test no unknown output, and the routed controller has
 no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column covers 3008 um2.
@@ -185,7 +185,7 @@ no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column
 
 ![Bitline differential at sae](bitline_corners.png)
 
-The three plots are drawn from the values of the CI run of fe64358 by `make datasheet-plots`. Every mismatch
+The three plots are drawn from the values of the CI run of ddbb92c by `make datasheet-plots`. Every mismatch
 sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 29 mV. On the model,
 calibration over 1,000 offset draws a corner, at the untrimmed sigma and step measured in that run, keeps 99.1 to
 100% of the draws within 8 mV (doc/model_records.md).

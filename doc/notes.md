@@ -666,10 +666,13 @@ can move before the access time.
 
 **Bench CPU time after these changes (ci_time, met).** At ss_0C_1v62 a macro run took 622 CPU s (20,160
 accepted and 4,542 rejected points, 5.21 iterations a point) with two to five other runs on the machine and
-541 CPU s alone, two offset samples 42.7 and 43.9 s alone (42,757 and 42,853 iterations against 54,722), and a
-model run 204 s beside two other runs. ci-runs puts one CI at about 248 CPU minutes against the plan's 270, and
-the clean-clone `.ci/run` of fe64358 took 35.1 minutes on 8 cores, with every macro run between 468 and 616 CPU s
-and every offset sample between 38 and 51 s under CI's load.
+541 CPU s alone (chgtol 1e-15), then 569 CPU s alone with chgtol 7e-16 (21,830 and 5,243 points, 5.13 a point), two offset samples 42.7 and 43.9 s alone (42,757 and 42,853 iterations against 54,722), and a
+model run 204 s beside two other runs. ci-runs puts one CI at about 255 CPU minutes against the plan's 270. The
+clean-clone `.ci/run` of fe64358 took 35.1 minutes on 8 cores, with every macro run between 468 and 616 CPU s
+and every offset sample between 38 and 51 s under CI's load, and that of ddbb92c 40.8 minutes, with macro runs of
+598 to 799 CPU s. The machine was slower during the second: one alone run of the macro at chgtol 7e-16 in that
+hour took 695 CPU s for the same 111,922 iterations that took 569 s later, and the same 700 ns deck took 131 and
+169 CPU s in two runs. The budgets are judged on the alone runs.
 
 **Corner crossings after these changes.** `make crossings` was run again on this circuit. No block failed, every
 cell kept its data, and the timing bench gave 0 wordline, gate and do errors at every crossing:
