@@ -61,7 +61,7 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - breaks model_agreement
      - Access = t(clk to sae) + t_latch(dV) + t_out, with dV = slope x (t_sae - t_wl) less the residual
        offset and t_latch = tau x ln(swing / dV).
-     - model bench at every corner (model.error_pct, 1.0 to 1.9% in the CI run of bee7cf1); tau is
+     - model bench at every corner (model.error_pct, 0.3 to 1.6% in the CI run of ddbb92c); tau is
        the latch's growth time and swing an effective value, because the drawn latch's resolve time hardly
        depends on dV between 80 and 260 mV (model/README.md)
    * - R7
