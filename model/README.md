@@ -57,7 +57,7 @@ The model bench (`python3 -m ikat.model_bench`) takes these figures from block r
 time the drawn latch's output differential takes to grow from 10% to 50% of the supply, and swing_mv is then set
 so that the equation gives the measured resolve time at the read's own sae time. The drawn latch resolves in
 nearly the same time for any dV between 80 and 260 mV, because most of that time is the common-mode rise of its
-outputs, for which the equation has no term, so swing_mv comes out at 3.3 to 5.4 V, an effective value rather
+outputs, for which the equation has no term, so swing_mv comes out at 2.3 to 4.0 V, an effective value rather
 than a voltage in the circuit. The bench prints latch_fit_error_ns, the largest miss of the equation at sae
 times of 0.6 and 1.6 times the read's own.
 
