@@ -29,11 +29,11 @@ GENERATED := spice/ikat_bit_slice.spice spice/ikat_array.spice spice/ikat_macro.
 	spice/ikat_row_decoder.spice spice/ikat_timing.spice benches/decoder.sp benches/timing.sp
 
 netlists: setup
-	$(PYTHON) spice/levels.py
-	$(PYTHON) spice/row_decoder_gen.py spice/ikat_row_decoder.spice
-	$(PYTHON) spice/timing_gen.py spice/ikat_timing.spice
-	$(PYTHON) benches/decoder_bench_gen.py benches/decoder.sp
-	$(PYTHON) benches/timing_bench_gen.py benches/timing.sp
+	$(PYTHON) -m netlists.write_levels spice
+	$(PYTHON) -m netlists.write_row_decoder spice/ikat_row_decoder.spice
+	$(PYTHON) -m netlists.write_timing spice/ikat_timing.spice
+	$(PYTHON) -m netlists.write_decoder_bench benches/decoder.sp
+	$(PYTHON) -m netlists.write_timing_bench benches/timing.sp
 	git diff --exit-code -- $(GENERATED)
 
 stimulus: setup

@@ -40,13 +40,14 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - With dec_en a delayed clock, the wordline fell after the precharge returned, so every bitline was
        clamped while its row was on and the data-line precharge fought the write driver.
      - breaks pattern, adds crowbar current
-     - Self-timed wordline pulse in ikat_timing. The wordline falls first, then sel and wd_en, then the
-       precharge returns.
-     - macro.wl_sel_gap_ns, macro.sel_pre_gap_ns and macro.wl_pre_gap_ns at every corner, printed beside the
-       rows; ``timing`` bench. The earlier negative gaps in writes came from a loose reltol (doc/notes.md,
-       'Self-timed falling edges scatter'). At the bench's present settings wl_pre_gap_ns is 1.03 ns at
-       tt_25C_1v80 and 1.66 ns at ss_0C_1v62 (signoff sim, schematic). The runs at ss_0C_1v62 stop at the
-       bench's time-out in CI, so the gap stays in signoff/pending as wordline_precharge_gap.
+     - Self-timed wordline pulse in ikat_timing. The wordline falls first, then wd_en, then the accessed
+       column's precharge returns with the sel window, shortly before sel itself falls (R24).
+     - macro.wl_pre_gap_ns, macro.wd_sel_gap_ns and macro.wl_sel_gap_ns, printed by the macro bench at every
+       corner and ripple level; ``timing`` bench. In the clean-clone CI run of ddbb92c (extracted column) the
+       wordline falls 0.41 to 1.11 ns before the accessed column's precharge returns (wl_pre_gap_ns) and wd_en
+       0.19 to 0.48 ns before sel (wd_sel_gap_ns) at every corner. The earlier negative gaps in writes came
+       from a loose reltol and the default charge tolerance (doc/notes.md, 'Self-timed falling edges
+       scatter').
    * - R5
      - A pattern that reads each row once, expects the same word in consecutive reads and leaves most cells
        unwritten passes a destructive read, a missed read and an accepted pre-calibration write.
@@ -171,7 +172,8 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - Column-selective precharge: each column has its own line, pre[i] = pre or not sel[i], so only the accessed
        pair is released. The gates take the sel window and the decoded address directly, so the precharge lets go
        before the wordline rises and returns with the window.
-     - cpu_s and iterations_per_point of the macro bench at every corner (README CPU table); ``half_select``
+     - cpu_s and iterations_per_point of the macro bench at every corner (4.8 to 5.2 iterations an accepted
+       point in the clean-clone CI run of ddbb92c, README CPU table); ``half_select``
    * - R20
      - The delay line's nodes hold less charge than ngspice's default charge tolerance, so its falling edges
        drifted by up to 0.9 ns and a do latch could lose its word across one long step.
@@ -180,8 +182,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        removed the longest chain of the line (its last edge was the one that drifted most). The line has
        long-channel pull-ups only and returns in one step when the clock falls, and the bench's chgtol is
        7e-16, which keeps every edge within 0.07 ns of the reference run.
-     - edge comparison of the macro deck against a reference run on one window (doc/notes.md); macro.errors at
-       every corner
+     - edge comparison of the macro deck against a reference run over 0 to 700 ns at tt_25C_1v80, largest
+       shift 0.070 ns at chgtol = 7e-16 (scratch decks from a ``signoff sim`` run folder of the circuit of
+       fe64358, doc/notes.md), so delay_line_edges is met; macro.errors at every corner
    * - R21
      - The sense bench reported the trim as non-monotonic at ss_0C_1v62 while the notes said it was monotonic;
        the bench ran at the default charge tolerance.

@@ -1,6 +1,6 @@
 import sys
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
-from bench_gen import *
+
+from netlists import bench
 
 rows = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 cycles = [(21, 0, 0, 0), (42, 1, 1, 0), (21, 0, 1, 1)]
@@ -11,7 +11,7 @@ accepted = [k for k, c in enumerate(cycles) if c[3] and not c[2]]
 
 L = []
 w = L.append
-L.extend(preamble("row decoder with late-changing addresses", "benches/decoder_bench_gen.py"))
+L.extend(bench.preamble("row decoder with late-changing addresses", "netlists/write_decoder_bench.py"))
 w("xio clk a0 a1 a2 a3 a4 a5 0 0 0 0 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel")
 w("+ 0 0 0 0 do_en do0 do1 do2 do3 vdd 0 ikat_io")
 w("xtim clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
@@ -22,21 +22,22 @@ w("xio2 clk h0 h1 h2 h3 h4 h5 0 0 0 0 0 hl0 hl1 hl2 hl3 hl4 hl5 hdl0 hdl1 hdl2 h
 w("+ 0 0 0 0 0 hdo0 hdo1 hdo2 hdo3 vdd 0 ikat_io")
 w("")
 w("* clock, 80 ps edges through 100 ohm")
-w(f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
+w(f"vclk clk_src 0 pulse(0 {{vdd}} {bench.FIRST - bench.EDGE / 2:g}n {bench.EDGE:g}n {bench.EDGE:g}n "
+  f"{bench.PERIOD / 2 - bench.EDGE:g}n {bench.PERIOD:g}n)")
 w("rclk clk_src clk 100")
 w("")
 w("* inputs valid from 1 ns before the rising edge to 0.3 ns after it, complements otherwise")
 for nm in [f"a{b}" for b in range(6)] + ["we"]:
     vals = [(c[0] >> int(nm[1:])) & 1 for c in cycles] if nm != "we" else [c[1] for c in cycles]
-    L.extend(pwl_text(nm, nm + "_src", pwl_bits(vals)))
+    L.extend(bench.pwl_text(nm, nm + "_src", bench.pwl_bits(vals)))
     w(f"r{nm} {nm}_src {nm} 100")
 for b in range(6):
     vals = [(c[0] >> b) & 1 for c in cycles]
-    L.extend(pwl_text(f"h{b}", f"h{b}_src", pwl_bits(vals, hold=0.1)))
+    L.extend(bench.pwl_text(f"h{b}", f"h{b}_src", bench.pwl_bits(vals, hold=0.1)))
     w(f"rh{b} h{b}_src h{b} 100")
 w("")
 w("* controller outputs, changed after the falling edge; cycle 2 forces cal and cal_done together")
-L.extend(controller_sources(cycles, 2, 3))
+L.extend(bench.controller_sources(cycles, 2, 3))
 w("")
 w("* loads as in the timing bench")
 for node in ["pre", "sel0", "sel1", "sel2", "sel3", "wd_en", "sae"]:
@@ -51,7 +52,7 @@ w("xlsaep vbench sae vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 for j in range(16):
     w(f"xlwl{j} 0 wl{j} 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32")
 w("")
-tstop = rise(N - 1) + PERIOD / 2 + 1
+tstop = bench.rise(N - 1) + bench.PERIOD / 2 + 1
 w(f".tran 10p {tstop:g}n 0 1n")
 w("")
 w(".control")
@@ -63,11 +64,11 @@ w("run")
 w("let h = 0.5*v(vdd)[0]")
 w("let lo = 0.1*v(vdd)[0]")
 w("")
-L.extend(wordline_check(cycles, accepted, N))
+L.extend(bench.wordline_check(cycles, accepted, N))
 w("")
 w("* latched addresses hold through the high phase")
-w("compose open values " + " ".join(f"{rise(k) + 0.05:g}e-9" for k in range(N)))
-w("compose close values " + " ".join(f"{rise(k) + PERIOD / 2 - 0.1:g}e-9" for k in range(N)))
+w("compose open values " + " ".join(f"{bench.rise(k) + 0.05:g}e-9" for k in range(N)))
+w("compose close values " + " ".join(f"{bench.rise(k) + bench.PERIOD / 2 - 0.1:g}e-9" for k in range(N)))
 for b in range(6):
     w(f"compose bit{b} values " + " ".join(str((c[0] >> b) & 1) for c in cycles))
 w("let latch_errors = 0")
@@ -101,7 +102,7 @@ first = True
 for k in accepted:
     a = cycles[k][0]
     prev_latched = (~a) & 63
-    tk = rise(k)
+    tk = bench.rise(k)
     new_a, new_b = (a >> 2) & 3, (a >> 4) & 3
     old_a, old_b = (prev_latched >> 2) & 3, (prev_latched >> 4) & 3
     td = f"td={tk - 2:g}n"

@@ -1,5 +1,3 @@
-import sys
-
 PERIOD = 20.0
 FIRST = 10.0
 EDGE = 0.08

@@ -1,6 +1,6 @@
 import sys
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
-from bench_gen import *
+
+from netlists import bench
 
 # cycle list: address, we, data, cal, cal_done, out stand-in
 cycles = [
@@ -20,14 +20,15 @@ writes = [k for k in accepted if cycles[k][1]]
 
 L = []
 w = L.append
-L.extend(preamble("timing block, io and row decoder on estimated loads", "benches/timing_bench_gen.py"))
+L.extend(bench.preamble("timing block, io and row decoder on estimated loads", "netlists/write_timing_bench.py"))
 w("xio clk a0 a1 a2 a3 a4 a5 di0 di1 di2 di3 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel")
 w("+ out0 out1 out2 out3 do_en do0 do1 do2 do3 vdd 0 ikat_io")
 w("xtim clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
 w("xdec al2 al3 al4 al5 dec_en cal " + " ".join(f"wl{j}" for j in range(16)) + " vdd 0 ikat_row_decoder")
 w("")
 w("* clock, 80 ps edges through 100 ohm")
-w(f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)")
+w(f"vclk clk_src 0 pulse(0 {{vdd}} {bench.FIRST - bench.EDGE / 2:g}n {bench.EDGE:g}n {bench.EDGE:g}n "
+  f"{bench.PERIOD / 2 - bench.EDGE:g}n {bench.PERIOD:g}n)")
 w("rclk clk_src clk 100")
 w("")
 w("* inputs valid from 1 ns before the rising edge to 0.3 ns after it, complements otherwise")
@@ -41,16 +42,16 @@ for nm in names:
         vals = [(c[2] >> b) & 1 for c in cycles]
     else:
         vals = [c[1] for c in cycles]
-    L.extend(pwl_text(nm, nm + "_src", pwl_bits(vals)))
+    L.extend(bench.pwl_text(nm, nm + "_src", bench.pwl_bits(vals)))
     w(f"r{nm} {nm}_src {nm} 100")
 w("")
 w("* controller outputs, changed after the falling edge")
-L.extend(controller_sources(cycles, 3, 4))
+L.extend(bench.controller_sources(cycles, 3, 4))
 w("")
 w("* sense amplifier outputs, changed 0.5 ns after each rising edge and 1.5 ns in the last")
 for b in range(4):
-    ch = [(rise(k) + (1.5 if k == N - 1 else 0.5), (c[5] >> b) & 1) for k, c in enumerate(cycles)]
-    L.extend(pwl_text(f"out{b}", f"out{b}_src", pwl_levels(ch, 0)))
+    ch = [(bench.rise(k) + (1.5 if k == N - 1 else 0.5), (c[5] >> b) & 1) for k, c in enumerate(cycles)]
+    L.extend(bench.pwl_text(f"out{b}", f"out{b}_src", bench.pwl_levels(ch, 0)))
     w(f"rout{b} out{b}_src out{b} 100")
 w("")
 w("* control wires across the array, as in ikat_array")
@@ -81,7 +82,7 @@ for b in range(4):
     w(f"xff{b} clk do{b} 0 0 vbench vbench ffq{b} sky130_fd_sc_hd__dfxtp_1")
     w(f"cdo{b} do{b} 0 20f")
 w("")
-tstop = rise(N - 1) + PERIOD / 2 + 2
+tstop = bench.rise(N - 1) + bench.PERIOD / 2 + 2
 w(f".tran 10p {tstop:g}n 0 1n")
 w("")
 w(".control")
@@ -92,14 +93,14 @@ w("let h = 0.5*v(vdd)[0]")
 w("let lo = 0.1*v(vdd)[0]")
 w("let hi = 0.9*v(vdd)[0]")
 w("")
-L.extend(wordline_check(cycles, accepted, N))
+L.extend(bench.wordline_check(cycles, accepted, N))
 w("")
 w("* sel, wd_en, sae and do_en stay off in rejected cycles")
 w("let gate_errors = 0")
 for k, c in enumerate(cycles):
     if k in accepted:
         continue
-    t1, t2 = rise(k) - 2, rise(k) + PERIOD / 2 + 0.4
+    t1, t2 = bench.rise(k) - 2, bench.rise(k) + bench.PERIOD / 2 + 0.4
     sig = ["wd_en", "do_en", "sel1", "sel2", "sel3"] + (["sae"] if not c[3] else []) + (["sel0"] if not c[3] else [])
     for s in sig:
         w(f"let peak = vecmax(v({s})*(time ge {t1:g}e-9)*(time le {t2:g}e-9))")
@@ -122,7 +123,7 @@ for k, c in enumerate(cycles):
             w(f"  echo {line} not released in calibration cycle {k}")
             w("  let gate_errors = gate_errors + 1")
             w("end")
-        w(f"let low = vecmin(v(sel0)+v(vdd)*((time lt {rise(k) - 5:g}e-9)+(time gt {t2:g}e-9)))")
+        w(f"let low = vecmin(v(sel0)+v(vdd)*((time lt {bench.rise(k) - 5:g}e-9)+(time gt {t2:g}e-9)))")
         w("if low lt hi")
         w(f"  echo sel0 off in cycle {k}")
         w("  let gate_errors = gate_errors + 1")
@@ -139,7 +140,7 @@ gaps = {"wl_sel": [], "sel_pre": [], "wd_pre": [], "wd_sel": [], "sae_pre": [], 
 for k in accepted:
     a, we = cycles[k][0], cycles[k][1]
     row, col = a >> 2, a & 3
-    tk = rise(k)
+    tk = bench.rise(k)
     td = f"td={tk - 1:g}n"
     w(f"meas tran c{k} when v(clk)=$&h rise=1 {td}")
     w(f"meas tran den{k} when v(dec_en)=$&h rise=1 {td}")
@@ -180,7 +181,7 @@ for k, c in enumerate(cycles):
         expected_do = c[5]
     if expected_do is None:
         continue
-    t = rise(k) + PERIOD / 2 - 0.5
+    t = bench.rise(k) + bench.PERIOD / 2 - 0.5
     for b in range(4):
         # interpolated, because a 1 ns maximum step can leave no time point in a short window
         w(f"meas tran level find v(do{b}) at={t:g}e-9")
@@ -192,16 +193,16 @@ for k, c in enumerate(cycles):
         w("end")
 prev = cycles[reads[reads.index(r) - 1]][5]
 bit = next(b for b in range(4) if (cycles[r][5] >> b) & 1 and not (prev >> b) & 1)
-w(f"meas tran doout{r} when v(do{bit})=$&hi rise=1 td={rise(r) - 1:g}n")
+w(f"meas tran doout{r} when v(do{bit})=$&hi rise=1 td={bench.rise(r) - 1:g}n")
 last = reads[-1]
 prev = cycles[reads[-2]][5]
 before = cycles[last - 1][5]
 bit = next(b for b in range(4) if (cycles[last][5] >> b) & 1 and not ((prev | before) >> b) & 1)
-w(f"meas tran outin when v(out{bit})=$&h rise=1 td={rise(last) - 1:g}n")
-w(f"meas tran outdo when v(do{bit})=$&hi rise=1 td={rise(last) - 1:g}n")
+w(f"meas tran outin when v(out{bit})=$&h rise=1 td={bench.rise(last) - 1:g}n")
+w(f"meas tran outdo when v(do{bit})=$&hi rise=1 td={bench.rise(last) - 1:g}n")
 w("")
 w("* supply current over the accepted cycles")
-w(f"meas tran supply avg i(vdd) from={rise(accepted[0]) - 0.5:g}n to={rise(accepted[-1]) - 0.5:g}n")
+w(f"meas tran supply avg i(vdd) from={bench.rise(accepted[0]) - 0.5:g}n to={bench.rise(accepted[-1]) - 0.5:g}n")
 w("let supply_ua = -supply*1e6")
 w("")
 w("* figures")

@@ -107,7 +107,8 @@ packages, prints the time after each step and calls `make test`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit per block; `levels.py`, `row_decoder_gen.py` and `timing_gen.py` type out the generated ones |
+| `spice/` | one subcircuit per block |
+| `netlists/` | the Python generators of the bit slice, array, macro, row decoder and timing subcircuits and of the decoder and timing decks (`make netlists`) |
 | `layout/` | the Magic script that draws ikat_column_sense |
 | `rtl/` | the calibration controller and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the macro and its access testbench |
@@ -141,6 +142,6 @@ flow and column come from earlier runs alone, on blocks that have not changed si
 The sum is inside the plan's 270 CPU minutes. The whole `.ci/run` of ddbb92c in a clean clone took 40.8 minutes
 on this machine (`nproc` 8), with macro runs of 598 to 799 CPU s and offset samples of 38 to 84 s under CI's
 load. The same run of fe64358 (chgtol 1e-15 in the macro bench) took 35.1 minutes an hour earlier, with macro
-runs of 468 to 616 CPU s. The machine's speed moved by about 30% over the session: the same 700 ns macro deck
-took 131 CPU s in one run and 169 s in another. On 2 cores the simulation alone would take about 128 minutes,
+runs of 468 to 616 CPU s. The machine's speed moved by about 30% between the two CI runs, and the same 700 ns macro
+deck took 131 CPU s in one run and 169 s in another. On 2 cores the simulation alone would take about 128 minutes,
 past CI's limit of 120, so a 2-core machine cannot land the whole CI yet.

@@ -130,7 +130,7 @@ ground cannot pull the high node down to the point where the opposite driver tur
 way round: the data line at vdd lifts the low node to about vdd minus an NMOS threshold, which turns the
 opposite driver down. Leakage of the lvt access device to the grounded bitline holds the low node against the
 off driver's leakage from vdd. The bare-cell benches of `benches/design.toml` give these margins (schematic,
-`signoff sim`, this session):
+`signoff sim` runs for commit e2a4b3c):
 
 | Margin | Corner | Figure |
 |---|---|---|
