@@ -48,7 +48,7 @@ cload3 do3 0 20f
 * and bitline differentials of 100 mV; reltol 5e-3 let one 0.3 ns step cross the fall of sae and do_en and the
 * amplifier reset, and a do latch lost its state by it (doc/notes.md), which reltol 2e-3 did not in the same run;
 * bypass=1 reuses a device's last evaluation while its terminal voltages stay within the tolerances, which
-* halves the time an iteration takes with most of the array idle (not used by the offset bench, doc/notes.md);
+* halves the time an iteration takes with most of the array idle;
 * the delay line's and latches' nodes hold less charge than the default chgtol of 1e-14 C, and their edges
 * drifted by up to 0.9 ns at it; 7e-16 keeps every edge within 0.07 ns of a run at reltol 1e-3 without
 * bypass, where 1e-15 left 0.11 ns in the calibration firings

@@ -118,7 +118,8 @@ rinjb injb xsense.blb {rinj}
 * the latch nodes hold less charge than the default tolerance of 1e-14 C, so the latch decided across
 * 0.1 ns steps and offset_mv moved by up to 2.7 mV. At 1e-15 it stays within 0.1 mV of a run at
 * reltol = 1e-4 (tt_25C_1v80 and ss_0C_1v62, seeds 1 and 2), while 3e-15 was one ramp level off.
-.options xtrtol=7 bypass=1 chgtol=1e-15
+* klu halves the factor time of the 2600 equations, with the same time points
+.options klu xtrtol=7 bypass=1 chgtol=1e-15
 .tran 50p {tstop} 0 1n
 .save v(sae) v(out) v(cal) v(cal_done) v(vbench) v(vrip) v(vsup)
 + v(xsense.bl) v(xsense.blb) v(trim0) v(trim1) v(trim2) v(trim3)
