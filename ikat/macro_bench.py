@@ -1,4 +1,5 @@
-"""Macro bench at one corner: places the supply edges, runs benches/macro.sp in ngspice and judges the record."""
+"""Macro bench at one corner: times sae, places the supply edges on it, runs benches/macro.sp in ngspice and judges
+the record."""
 
 import json
 import os
@@ -8,7 +9,7 @@ import resource
 import subprocess
 import sys
 
-from . import macro_check, raw
+from . import macro_check, model_measure, raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "macro.sp"
@@ -91,8 +92,8 @@ def newton_statistics(log_text):
     return found
 
 
-def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
-    """Square-wave delay that puts an edge on sae and, where the edge spacing allows, on the calibration sample.
+def sample_offset_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
+    """Shift of the wave's edge from sae that lets it reach the calibration sample too, or None.
 
     The 7 MHz edges fall on seven clock phases 20/7 ns apart. With 1 ns edges an edge reaches both events only
     when their distance modulo that spacing is within 1 ns; otherwise sae is served alone.
@@ -100,24 +101,58 @@ def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
     spacing = period_ns / 7.0
     distance = (sample_ns - sae_delay_ns) % spacing
     if distance <= 1.0:
-        offset = distance / 2
-    elif distance >= spacing - 1.0:
-        offset = (distance - spacing) / 2
-    else:
-        offset = 0.0
-    centre = sae_delay_ns + offset
+        return distance / 2
+    if distance >= spacing - 1.0:
+        return (distance - spacing) / 2
+    return None
+
+
+def ripple_delay_ns(sae_delay_ns, period_ns=20.0, sample_ns=10.0):
+    """Square-wave delay that puts an edge on sae and, where the edge spacing allows, on the calibration sample."""
+    offset = sample_offset_ns(sae_delay_ns, period_ns, sample_ns)
+    centre = sae_delay_ns + (offset or 0.0)
     return centre - 0.5 + 10.0
 
 
-# sae delay after the clock edge (ns) by corner, from the timing bench (benches/timing.sp, schematic); the
-# macro bench reports how many sense enables, write flips and calibration samples the edges reached
-SAE_DELAY_NS = {
-    "tt_25C_1v80": 0.827,
-    "ss_0C_1v62": 1.210,
-    "ff_85C_1v98": 0.657,
-    "fs_85C_1v98": 0.765,
-    "sf_0C_1v62": 1.025,
-}
+def sae_delay(log_text, period_ns=20.0):
+    """sae after the clock edge (ns) from the log of the timing run; it must fall inside the clock's high phase."""
+    try:
+        delay = model_measure.figures(log_text, ("t_sae_ns",))["t_sae_ns"]
+    except model_measure.MeasureError as error:
+        raise BenchError(f"timing run: {error}") from None
+    if not 0 < delay < period_ns / 2:
+        raise BenchError(f"timing run: sae {delay:g} ns after the clock edge is outside the high phase")
+    return delay
+
+
+def measure_sae(folder, header, netlist_path):
+    """The model bench's timing run of the present circuit at this corner; returns CPU seconds and sae (ns)."""
+    # imported here because model_bench imports this module
+    from . import model_bench
+
+    netlist_text = pathlib.Path(netlist_path).read_text()
+    try:
+        wires = model_measure.port_capacitance(netlist_text, "ikat_column_sense", list(model_bench.COLUMN_WIRES))
+        cpu, text = model_bench.spice(model_bench.compose(model_bench.TIMING_DECK, header, netlist_path,
+                                                          model_bench.wire_params(wires)), folder, "timing")
+    except (model_bench.BenchError, model_measure.MeasureError) as error:
+        raise BenchError(f"timing run: {error}") from None
+    return cpu, sae_delay(text)
+
+
+def ripple_misses(figures, serves_sample):
+    """Ways a ripple run missed what its wave was placed on: every sae, or every sample where both are served."""
+    try:
+        sae_hits = int(figures["ripple_sae_hits"])
+        sample_hits = int(figures["ripple_sample_hits"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no ripple hit count ({error})") from None
+    misses = []
+    if sae_hits <= 0:
+        misses.append("no ripple edge reached a sense enable")
+    if serves_sample and sample_hits <= 0:
+        misses.append("no ripple edge reached a calibration sample")
+    return misses
 
 
 def main():
@@ -132,21 +167,23 @@ def main():
     ripple_mv = float(os.environ.get("SIGNOFF_RIPPLE_MV", "0") or 0)
     record = json.loads(EXPECTED.read_text())
     params = {"ripple_mv": f"{ripple_mv:g}"}
-    cpu = 0.0
+    misses = []
     try:
+        # ripple_shift_ns moves the wave off the bench's own phase, for runs at other phases outside CI, and such
+        # a run is not held to reach sae
+        shift = float(os.environ.get("SIGNOFF_RIPPLE_SHIFT_NS", "0") or 0)
+        cpu, sae = measure_sae(folder / "timing", header, netlist)
+        print(f"sae_delay_ns = {sae:.4f}")
         if ripple_mv:
-            corner = os.environ.get("SIGNOFF_CORNER", "")
-            if corner not in SAE_DELAY_NS:
-                raise BenchError(f"no sae delay known for corner {corner!r}")
-            # ripple_shift_ns moves the wave off the bench's own phase, for runs at other phases outside CI
-            shift = float(os.environ.get("SIGNOFF_RIPPLE_SHIFT_NS", "0") or 0)
-            delay = ripple_delay_ns(SAE_DELAY_NS[corner]) + shift
+            delay = ripple_delay_ns(sae) + shift
             params["ripple_delay"] = f"{delay:.4f}n"
             print(f"ripple_delay_ns = {delay:.4f}")
         deck = flat_probes(compose(header, netlist, params), pathlib.Path(netlist).read_text())
         cpu += run_ngspice(deck, folder)
         newton = newton_statistics((folder / "ngspice.log").read_text(errors="replace"))
         figures, errors = macro_check.judge(raw.read(folder / "macro.raw"), record, vdd)
+        if ripple_mv and not shift:
+            misses = ripple_misses(figures, sample_offset_ns(sae) is not None)
     except (BenchError, OSError, ValueError, macro_check.CheckError, raw.RawError) as error:
         print(f"macro_bench: {error}", file=sys.stderr)
         return 1
@@ -155,7 +192,9 @@ def main():
     print(f"iterations_per_point = {newton['per_point']:.2f}")
     print(f"accepted_points = {newton['accepted']}")
     print(f"rejected_points = {newton['rejected']}")
-    return 0
+    for miss in misses:
+        print(f"macro_bench: {miss}, so the run did not test what its wave was placed on", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

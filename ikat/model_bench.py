@@ -86,9 +86,12 @@ def spice(deck_text, folder, name):
     return cpu, text
 
 
+def wire_params(wires):
+    return {f"c_{line}_column": f"{wires[port]:.4e}" for port, line in COLUMN_WIRES.items()}
+
+
 def timing_run(folder, header, netlist_path, wires):
-    params = {f"c_{line}_column": f"{wires[port]:.4e}" for port, line in COLUMN_WIRES.items()}
-    cpu, text = spice(compose(TIMING_DECK, header, netlist_path, params), folder / "timing", "timing")
+    cpu, text = spice(compose(TIMING_DECK, header, netlist_path, wire_params(wires)), folder / "timing", "timing")
     return cpu, text, figures(text, TIMING_FIGURES)
 
 
