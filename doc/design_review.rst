@@ -229,3 +229,68 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - In the macro and offset benches the buffers take the rippled supply after the 2 ohm feed through a 0 V
        source of their own, whose current is taken out of supply_ua.
      - macro and offset benches with ripple_mv = 150 and 250
+   * - R27
+     - The offset budget counted the input pair alone. The latch's pairs (pfet 2/0.15, nfet 1/0.3) have about a
+       tenth of an input device's gate area and three times its threshold sigma, so the untrimmed sigma on the
+       extracted column is 7.2 to 16.9 mV, and a quarter of CI's samples at ss_0C_1v62 and sf_0C_1v62 end at a
+       code at or next to a rail.
+     - sense_offset on about one amplifier in a hundred at the slow corners
+     - Every device of the latch in the offset budget, sized with the input pair. Planned with the column tile and
+       its trim, not yet built.
+     - not yet covered; planned: the seeded 60-sample offset record at every corner and the model's calibration
+       yield over 100,000 draws (make targets, doc/model_records.md)
+   * - R28
+     - The step of a capacitive trim on a latch output follows the input pair's overdrive at the decision,
+       which moves about three times from sf_0C_1v62 to fs_85C_1v98, and the pfet varactor's inversion follows
+       the output's own voltage. No unit size gives enough range at sf and a half step under the limit at fs.
+     - sense_offset at fs or the calibration yield at sf
+     - A smaller sigma (larger input pair and latch) or an overdrive set by a current, and trim units held in
+       strong inversion and switched by a transistor. Planned with the column tile and its
+       trim, not yet built.
+     - not yet covered; planned: step, range and residual printed for every offset sample at every corner
+   * - R29
+     - The drawn column is a strip of sixteen cells side by side (3,008 um2), with 22 to 25 fF of wire on each
+       latch output. No array can be built from it by abutment, and its wiring slows the latch and dilutes the
+       trim step.
+     - no drawn macro; access margin and trim range lost
+     - The cell, ikat_column and ikat_column_sense drawn as tiles that abut, with a common-centroid input pair,
+       mirrored latch and matched outputs. Planned as the column tile,
+       not yet built.
+     - not yet covered; planned: the two columns' own configurations (DRC, LVS, area) and the offset and macro
+       benches on sixteen extracted columns
+   * - R32
+     - Meeting the offset budget with latch area alone would put about 120 fF of gate on each latch output,
+       and every femtofarad there costs about 0.23 uA, so the typical supply current would pass 200 uA.
+     - supply_current
+     - The larger input pair of R28 lets the latch grow about ten times rather than twenty-four, and a clamp of a
+       few microamperes for the unselected pairs returns most of the half-selected cells' share. Planned with the
+       column tile and its trim, not yet built.
+     - not yet covered; planned: macro.supply_ua at typical on the new amplifier
+   * - R33
+     - In the planned 32-row bank the replica line rises through cells acting as source followers, and sensed
+       at an inverter its differential at sae spreads about 2.9 times over the corners; at fs, 0 C, 1.62 V its
+       ceiling sits at the inverter's threshold, so sae comes late or never.
+     - the bank's pattern and read access at a corner crossing
+     - The bank's replica line is sensed at an NMOS threshold with a few cells. Planned with the 32-row bank,
+       not yet built; the 16-row macro's replica wordline is driven by a wordline driver and is not a line of
+       cells.
+     - not yet covered; planned: the bank's pattern at ss_0C_1v62 in CI and its recorded runs at the other
+       corners and crossings
+   * - R36
+     - At the slow corners the search often ends more than a step from the code that the sample's own untrimmed
+       trip point and step call for (19 of 60 samples in runs at review kept more than 1.2 steps plus 1 mV, one
+       at ss_0C_1v62 ending at code 14 with +7.19 mV where code 10 or 11 leaves under 1.5 mV).
+     - sense_offset margin at the slow corners
+     - Find the cause of the disagreement between the calibration's firings and the bench's trip point on a
+       failing sample and fix it there; the offset bench prints the code found and the code called for, and a
+       difference of more than one code is an error. Planned with the column tile and its trim, not yet built.
+     - not yet covered; offset.offset_mv, offset.code and offset.step_mv at every corner and sample today
+   * - R37
+     - Under ripple the correction moves with the supply, because the step follows the input pair's overdrive.
+       Runs at review of 90 further samples each at ss_0C_1v62 and sf_0C_1v62 under 150 mV missed 8 mV twice
+       (8.57 and 10.82 mV), with codes far from mid-scale.
+     - ripple_offset on about one amplifier in a hundred at ss and sf
+     - Codes near mid-scale (the smaller sigma of R27 and R28) and a step that does not follow the supply, with
+       a recorded run of 30 samples at ss_0C_1v62 and sf_0C_1v62 under 150 and 250 mV outside CI. Planned with
+       the column tile and its trim, not yet built.
+     - not yet covered; ripple_offset and ripple_offset_250mv in CI (six samples a level) today

@@ -62,6 +62,15 @@ timing bench's supply at tt_25C_1v80 stayed at 101.4 uA against 101.5 uA (runs f
 alone cost 1.8 uA, which the short pull-downs pay back. The windows move by less than 0.12 ns and every gap of the
 timing bench keeps its sign.
 
+**Replica wordline at half scale (R30, fixed).** The replica row carried 16 access gates and an ideal 5 fF
+capacitor behind a 4/1.5 um driver, while a wordline carries 32 access gates of 0.42/1.5 um lvt, about 10 fF of
+wire and an 8/3 um driver, so sae did not follow the wordline's load over the corners. The replica now carries the
+whole row's load and driver (the wire as the row decoder's estimate, until the timing block is drawn). Alone this
+put sae 0.045 ns later at tt_25C_1v80 and 0.065 ns later at ss_0C_1v62 (timing), so the two cells after the
+replica wordline went from 0.5 to 0.4 um, while the cell that ends sae keeps 0.5 um so that do_en still falls
+first. sae follows the wordline by 0.385 to 0.577 ns over the five corners (timing), within 0.02 ns of before.
+The replica's own load adds about 7 uA at tt_25C_1v80 (supply below).
+
 **Lighter delay cells (tried, not kept).** The delay line and replica row draw 21.5 of the timing bench's 101.5 uA
 at tt_25C_1v80. Long-channel PMOS at half width and half length saved 3.3 uA, but sae came 0.09 to 0.13 ns earlier
 and a write's wordline pulse shortened by 0.44 to 0.74 ns, so the cell counts would need retuning.
@@ -70,8 +79,9 @@ and a write's wordline pulse shortened by 0.44 to 0.74 ns, so the cell counts wo
 for the whole wordline pulse. supply_ua at tt_25C_1v80 was 191 uA on the schematic and 215 uA on the first
 extraction. Ending a read's wordline once sae has fired gave 201 uA, smaller precharge gates and window drivers
 197 uA, and the doubled trim units 198.6 uA. The two-cell sae chain, which ends the read's wordline earlier, gave
-191.3 uA (`signoff sim` on the circuit of 6247519). Writes keep the whole pulse. The CI run of ddbb92c gives
-191.2 uA.
+191.3 uA (`signoff sim` on the circuit of 6247519). Writes keep the whole pulse. The CI run of ddbb92c gave
+191.2 uA, and the replica wordline at full load (R30) 198.0 uA (`signoff sim` at tt_25C_1v80 on the circuit of
+0dba74e), 2 uA under the row.
 
 ## Sense amplifier and calibration
 
@@ -234,6 +244,14 @@ pins whose complement changes (22687 time points in a run at tt_25C_1v80 against
 **Ripple at other phases.** With 150 mV of ripple the macro ran at three more phases of the wave
 (`--at ripple_shift_ns`, circuit of fe64358) at ss_0C_1v62 and sf_0C_1v62. All six runs gave 0 errors, and the
 edges reached sae three or four times and a write's flip up to twice.
+
+**Ripple phase from a table (R34, fixed).** The bench placed the supply wave on sae from a typed table of sae
+delays, 1.210 ns at ss_0C_1v62, while the macro's own sae came at 1.156 ns. Before the macro it now runs the model
+bench's timing deck (benches/model_timing.sp) at the run's corner, about 10 CPU s, prints sae_delay_ns and places
+the wave on it: 0.799 ns at tt_25C_1v80 and 1.142 ns at ss_0C_1v62, within 0.015 ns of the macro's sae. A ripple
+run at the bench's own phase fails when no edge reaches a sense enable, or no calibration sample where the
+placement serves both. With 150 mV at tt_25C_1v80 and ss_0C_1v62 the edges reached sae once and a calibration
+sample once (runs on the circuit of 0dba74e), so the guard holds with no hit to spare.
 
 ## CPU time of the benches
 
