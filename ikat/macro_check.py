@@ -28,13 +28,15 @@ def _need(vectors, name):
 
 
 def pattern_errors(vectors, record, vdd):
-    """Count reads that return the wrong word or leave do unmoved, and pre-calibration accesses that took."""
+    """Count reads that return the wrong word, leave a changed bit unmoved or move a bit more than once, and
+    pre-calibration accesses that took."""
     time = _need(vectors, "time")
     do = [_need(vectors, f"do{b}") for b in range(BITS)]
     cal_done = _need(vectors, "cal_done")
     period = record["period_ns"] * 1e-9
     half = vdd / 2
     errors = []
+    flips = [np.sort(np.concatenate([crossings(time, wave, half, d) for d in (1, -1)])) for wave in do]
 
     done_at = first_crossing(time, cal_done, half, +1, time[0])
     if done_at is None:
@@ -42,6 +44,7 @@ def pattern_errors(vectors, record, vdd):
     elif first_crossing(time, cal_done, half, -1, done_at) is not None:
         errors.append("cal_done falls again")
 
+    previous = None
     for cycle in record["cycles"]:
         rise = cycle["rise_ns"] * 1e-9
         sample = rise + period - 1e-9
@@ -65,13 +68,23 @@ def pattern_errors(vectors, record, vdd):
             continue
         if cycle["kind"] != "R":
             continue
+
+        # no read has set do before the first one, so that read is held to the word do shows at its edge
+        if previous is None:
+            previous = sum(int(value_at(time, do[b], rise) > half) << b for b in range(BITS))
         for b in range(BITS):
             bit = (cycle["expect"] >> b) & 1
             level = value_at(time, do[b], sample) > half
+            changed = bit != (previous >> b) & 1
             moved = first_crossing(time, do[b], half, +1 if bit else -1, rise, sample)
-            if level != bool(bit) or moved is None:
+            if level != bool(bit) or (changed and moved is None):
                 errors.append(f"cycle {cycle['cycle']}: read of word {cycle['address']} gave a wrong or unmoved do{b}")
                 break
+        for b in range(BITS):
+            count = int(np.searchsorted(flips[b], rise + period) - np.searchsorted(flips[b], rise))
+            if count > 1:
+                errors.append(f"cycle {cycle['cycle']}: do{b} crossed half the supply {count} times")
+        previous = cycle["expect"]
     return errors
 
 

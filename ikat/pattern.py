@@ -26,6 +26,14 @@ MUX_ROW = 7
 # first read after calibration then fails on the write
 PRECAL_WORD = (0, 0)
 
+# do starts apart from the pre-calibration read's word in two bits, and the first read after calibration
+# returns 1111, so that it repeats those two and changes the other two
+DO_START = 0b0011
+
+# two words of mixed data, each read in the final section between a 1111 and a 0000, so that every bit is
+# read twice in a row as a 1 and as a 0
+MIXED = [((12, 1), 0b1100), ((3, 2), 0b0011)]
+
 
 def initial_word(row, mux):
     """Set state of a word: a checkerboard, so every cell is opposite to its row neighbours."""
@@ -68,9 +76,11 @@ def _accesses():
     odd = list(range(1, ROWS, 2))
     precal_row, _ = PRECAL_WORD
 
-    # even rows up, so that row 0, still in its set state, is read against fifteen ones
+    # even rows up, so that row 0, still in its set state, is read against fifteen ones; a 1111 goes first, so
+    # that the first read repeats the bits that do starts high
     for row in even[1:]:
         write(row, 0, ALL)
+    read(even[1], 0)
     read(precal_row, 0, "precal_check", "opposite")
     read(even[1], 0)
     read(precal_row, 0, "precal_check", "opposite")
@@ -109,12 +119,18 @@ def _accesses():
     write(MUX_ROW, 3, 0)
     for row in odd[1:-1]:
         write(row, 0, ALL)
+    for (row, mux), data in MIXED:
+        write(row, mux, data)
 
     # every written word once more, after the last write
+    (upper, _), (lower, _) = MIXED
     for row in range(ROWS):
         read(row, 0, "final")
-    for mux in range(1, MUXES):
-        read(MUX_ROW, mux, "final")
+    read(*upper, "final")
+    read(MUX_ROW, 1, "final")
+    read(MUX_ROW, 2, "final")
+    read(*lower, "final")
+    read(MUX_ROW, 3, "final")
     return ops
 
 
@@ -150,8 +166,15 @@ def check_properties(cycles):
     writes = [c for c in post if c.kind == "W"]
 
     for first, second in zip(reads, reads[1:]):
-        if (first.expect ^ second.expect) != ALL:
-            problems.append(f"reads at cycles {first.cycle} and {second.cycle} expect words that are not complements")
+        if first.expect == second.expect:
+            problems.append(f"reads at cycles {first.cycle} and {second.cycle} expect the same word")
+    for bit in range(BITS):
+        for value in (0, 1):
+            if not any((first.expect >> bit) & 1 == value == (second.expect >> bit) & 1
+                       for first, second in zip(reads, reads[1:])):
+                problems.append(f"no two reads in a row return {value} on bit {bit}")
+    if reads and reads[0].expect in (DO_START, ALL ^ DO_START):
+        problems.append("the first read after calibration does not repeat some bits of do's start and change others")
 
     # reads of each word since its last write
     pending = {}
@@ -205,6 +228,8 @@ def check_properties(cycles):
             problems.append(f"row {row} does not start with every cell opposite to its neighbours")
 
     precal = [c for c in cycles if "precal" in c.tags]
+    if DO_START == initial_word(*PRECAL_WORD):
+        problems.append("do starts with the word of the pre-calibration read")
     if {c.kind for c in precal} != {"R", "W"}:
         problems.append("one write and one read must be tried before calibration ends")
     first_post = min((c.cycle for c in post), default=None)
@@ -281,10 +306,9 @@ def stimulus(cycles):
         lines.append(f"r_{pin} {pin}_drive {pin} {{r_pin}}")
     end = rise_ns(len(cycles)) + 2.0
     lines.append(f".param t_stop={end:.1f}n")
-    lines.append("* do latches start opposite to the word of the pre-calibration read")
-    held = ALL ^ initial_word(*PRECAL_WORD)
+    lines.append("* do latches start apart from the word of the pre-calibration read")
     for bit in range(BITS):
-        value = (held >> bit) & 1
+        value = (DO_START >> bit) & 1
         lines.append(f".ic v(xmacro.xio.dx{bit})={{{1 - value}*vdd}}")
     lines.append("* set state of every cell")
     for row in range(ROWS):

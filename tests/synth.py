@@ -35,18 +35,19 @@ def record():
 
 
 def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(), access_by_cycle=None,
-               dv_by_cycle=None, ripple_edges_ns=(), predecode_ns=0.6, predecode_by_cycle=None):
+               dv_by_cycle=None, ripple_edges_ns=(), predecode_ns=0.6, predecode_by_cycle=None, glitch_by_cycle=None):
     """Vectors of a macro that does what the record expects, with the named faults planted."""
     period = rec["period_ns"] * NS
     faults = set(faults)
     access_by_cycle = access_by_cycle or {}
     dv_by_cycle = dv_by_cycle or {}
     predecode_by_cycle = predecode_by_cycle or {}
+    glitch_by_cycle = glitch_by_cycle or {}
     names = ["clk", "cal", "cal_done", "sae", "wd_en", "dec_en", "isupply", "ripple"]
     names += [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)]
     sig = {name: Signal() for name in names}
     for b in range(4):
-        sig[f"do{b}"] = Signal(vdd)
+        sig[f"do{b}"] = Signal(vdd * (pattern.DO_START >> b & 1))
         sig[f"bl{b}"] = Signal()
         sig[f"blb{b}"] = Signal()
     for r in range(16):
@@ -121,6 +122,11 @@ def synthesize(rec, vdd=1.8, access_ns=1.4, dv_mv=120.0, charge_pc=2.0, faults=(
             do = sig[f"do{b}"]
             if level != do.level:
                 do.knots += [(rise + delay - 0.1 * NS, do.level), (rise + delay, level)]
+            elif index in glitch_by_cycle:
+                # a kept bit swings this fraction of the way to the other rail from 1.0 to 2.5 ns
+                swing = glitch_by_cycle[index] * (vdd - 2 * level)
+                do.knots += [(rise + 1.0 * NS, level), (rise + 1.05 * NS, level + swing),
+                             (rise + 2.5 * NS, level + swing), (rise + 2.55 * NS, level)]
 
     sig["ripple"] = Signal(-0.075)
     for when in ripple_edges_ns:

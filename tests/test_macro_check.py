@@ -266,9 +266,18 @@ def _precal_written_first(cycles):
     target.row, target.mux = pattern.MUX_ROW, 1
 
 
-def _complement_broken(cycles):
-    read = next(c for c in cycles if "final" in c.tags)
-    read.expect ^= 0b0001
+def _same_word(cycles):
+    reads = [c for c in cycles if "final" in c.tags]
+    reads[1].expect = reads[0].expect
+
+
+def _mixed_reads_dropped(cycles):
+    cycles[:] = [c for c in cycles if not (c.kind == "R" and c.expect not in (0, pattern.ALL))]
+
+
+def _first_read_whole(cycles):
+    first = next(c for c in cycles if c.kind == "R" and "precal" not in c.tags)
+    first.expect = pattern.ALL ^ pattern.DO_START
 
 
 @pytest.mark.parametrize("breaker, problem", [
@@ -278,13 +287,60 @@ def _complement_broken(cycles):
     (_opposite_untagged, "no read of 1111"),
     (_opposite_false, "tagged opposite"),
     (_precal_written_first, "not read back before a write"),
-    (_complement_broken, "not complements"),
+    (_same_word, "the same word"),
+    (_mixed_reads_dropped, "no two reads in a row return 1 on bit 2"),
+    (_first_read_whole, "first read after calibration"),
 ])
 def test_pattern_with_a_broken_property_is_refused(breaker, problem):
     cycles = pattern.build()
     breaker(cycles)
     problems = pattern.check_properties(cycles)
     assert any(problem in p for p in problems), problems
+
+
+def _kept_bits(rec, value):
+    """A read after which some bits keep the given value, and those bits."""
+    for first, second in zip(reads(rec), reads(rec)[1:]):
+        kept = [b for b in range(4) if (first["expect"] >> b) & 1 == value == (second["expect"] >> b) & 1]
+        if kept and first["expect"] != second["expect"]:
+            return second["cycle"], kept
+    raise AssertionError(f"no read keeps a {value}")
+
+
+@pytest.mark.parametrize("value", [1, 0])
+def test_kept_bit_that_crosses_twice_is_an_error(rec, value):
+    cycle, kept = _kept_bits(rec, value)
+    figures, errors = macro_check.judge(synth.synthesize(rec, glitch_by_cycle={cycle: 1.0}), rec, 1.8)
+    assert figures["errors"] == len(kept)
+    assert sorted(errors) == sorted(f"cycle {cycle}: do{b} crossed half the supply 2 times" for b in kept)
+
+
+@pytest.mark.parametrize("value", [1, 0])
+def test_kept_bit_is_judged_at_half_the_supply(rec, value):
+    cycle, kept = _kept_bits(rec, value)
+    for fraction, counted in ((0.4, 0), (0.6, len(kept))):
+        _, errors = macro_check.judge(synth.synthesize(rec, glitch_by_cycle={cycle: fraction}), rec, 1.8)
+        assert sum("crossed half the supply" in e for e in errors) == counted
+
+
+def test_glitch_is_counted_in_its_own_read_only(rec):
+    first, second = _kept_bits(rec, 1)[0], _kept_bits(rec, 0)[0]
+    for glitched, clean in ((first, second), (second, first)):
+        _, errors = macro_check.judge(synth.synthesize(rec, glitch_by_cycle={glitched: 1.0}), rec, 1.8)
+        assert errors and all(e.startswith(f"cycle {glitched}:") for e in errors)
+        assert not any(e.startswith(f"cycle {clean}:") for e in errors)
+
+
+def test_first_read_is_held_to_the_word_on_do_at_its_edge(rec):
+    vectors = synth.synthesize(rec)
+    first = reads(rec)[0]
+    rise = first["rise_ns"] * 1e-9
+    # do set to the read's own word before its edge, as the io leaves it after calibration, moves no bit
+    for b in range(4):
+        wave = np.array(vectors[f"do{b}"])
+        wave[(vectors["time"] > rise - 5e-9) & (vectors["time"] < rise + 2e-9)] = 1.8 * ((first["expect"] >> b) & 1)
+        vectors[f"do{b}"] = wave
+    assert macro_check.pattern_errors(vectors, rec, 1.8) == []
 
 
 def test_inputs_are_valid_only_in_their_window():
