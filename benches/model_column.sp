@@ -74,7 +74,7 @@ cblb3 blb3 0 12f
 cwire_dl dl 0 5f
 cwire_dlb dlb 0 5f
 
-* do latch and driver of bit 0, loaded as in the macro bench
+* do latch and driver of bit 0, loaded as in the macro bench; with cal_done low it opens on do_en alone
 r_clk low_drive clk {r_drive}
 r_a0 low_drive a0 {r_drive}
 r_a1 low_drive a1 {r_drive}
@@ -91,7 +91,7 @@ r_out1 low_drive out1 {r_drive}
 r_out2 low_drive out2 {r_drive}
 r_out3 low_drive out3 {r_drive}
 xio clk a0 a1 a2 a3 a4 a5 di0 di1 di2 di3 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel
-+ out0 out1 out2 out3 do_en do0 do1 do2 do3 vdd 0 ikat_io
++ out0 out1 out2 out3 do_en low_drive do0 do1 do2 do3 vdd 0 ikat_io
 x_load0 0 do0 0 0 vdd_bench vdd_bench load_q0 sky130_fd_sc_hd__dfxtp_1
 c_load0 do0 0 20f
 

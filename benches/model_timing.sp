@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd_bench}
 
 xio clk a0 a1 a2 a3 a4 a5 di0 di1 di2 di3 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel
-+ out0 out1 out2 out3 do_en do0 do1 do2 do3 vdd 0 ikat_io
++ out0 out1 out2 out3 do_en low_drive do0 do1 do2 do3 vdd 0 ikat_io
 xtiming clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing
 xdecoder al2 al3 al4 al5 dec_en cal wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
 + wl15 vdd 0 ikat_row_decoder

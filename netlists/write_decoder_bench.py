@@ -13,13 +13,13 @@ L = []
 w = L.append
 L.extend(bench.preamble("row decoder with late-changing addresses", "netlists/write_decoder_bench.py"))
 w("xio clk a0 a1 a2 a3 a4 a5 0 0 0 0 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel")
-w("+ 0 0 0 0 do_en do0 do1 do2 do3 vdd 0 ikat_io")
+w("+ 0 0 0 0 do_en cal_done do0 do1 do2 do3 vdd 0 ikat_io")
 w("xtim clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
 w("xdec al2 al3 al4 al5 dec_en cal " + " ".join(f"wl{j}" for j in range(16)) + " vdd 0 ikat_row_decoder")
 w("")
 w("* second set of input latches, inputs held only 0.1 ns after the edge")
 w("xio2 clk h0 h1 h2 h3 h4 h5 0 0 0 0 0 hl0 hl1 hl2 hl3 hl4 hl5 hdl0 hdl1 hdl2 hdl3 hwel")
-w("+ 0 0 0 0 0 hdo0 hdo1 hdo2 hdo3 vdd 0 ikat_io")
+w("+ 0 0 0 0 0 0 hdo0 hdo1 hdo2 hdo3 vdd 0 ikat_io")
 w("")
 w("* clock, 80 ps edges through 100 ohm")
 w(f"vclk clk_src 0 pulse(0 {{vdd}} {bench.FIRST - bench.EDGE / 2:g}n {bench.EDGE:g}n {bench.EDGE:g}n "

@@ -51,7 +51,7 @@ def macro(folder):
         f".subckt ikat_macro clk {names('a', 6)} {names('di', BITS)} we {names('do', BITS)} {names('trim', 16)} "
         f"cal cal_done {names('out', BITS)} vdd vss",
         f"xio clk {names('a', 6)} {names('di', BITS)} we {names('al', 6)} {names('dil', BITS)} wel "
-        f"{names('out', BITS)} do_en {names('do', BITS)} vdd vss ikat_io",
+        f"{names('out', BITS)} do_en cal_done {names('do', BITS)} vdd vss ikat_io",
         f"xtiming clk al0 al1 wel cal cal_done {names('pre', MUXES)} pre_dl dec_en {names('sel', MUXES)} "
         "wd_en sae do_en vdd vss ikat_timing",
         f"xdecoder al2 al3 al4 al5 dec_en cal {wl} vdd vss ikat_row_decoder",

@@ -22,7 +22,7 @@ L = []
 w = L.append
 L.extend(bench.preamble("timing block, io and row decoder on estimated loads", "netlists/write_timing_bench.py"))
 w("xio clk a0 a1 a2 a3 a4 a5 di0 di1 di2 di3 we al0 al1 al2 al3 al4 al5 dil0 dil1 dil2 dil3 wel")
-w("+ out0 out1 out2 out3 do_en do0 do1 do2 do3 vdd 0 ikat_io")
+w("+ out0 out1 out2 out3 do_en cal_done do0 do1 do2 do3 vdd 0 ikat_io")
 w("xtim clk al0 al1 wel cal cal_done pre0 pre1 pre2 pre3 pre_dl dec_en sel0 sel1 sel2 sel3 wd_en sae do_en vdd 0 ikat_timing")
 w("xdec al2 al3 al4 al5 dec_en cal " + " ".join(f"wl{j}" for j in range(16)) + " vdd 0 ikat_row_decoder")
 w("")
