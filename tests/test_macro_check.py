@@ -331,6 +331,14 @@ def test_glitch_is_counted_in_its_own_read_only(rec):
         assert not any(e.startswith(f"cycle {clean}:") for e in errors)
 
 
+def test_first_read_that_drops_a_kept_bit_is_an_error(rec):
+    first = reads(rec)[0]
+    kept = [b for b in range(4) if (pattern.DO_START >> b) & 1 == (first["expect"] >> b) & 1 == 1]
+    assert kept
+    _, errors = macro_check.judge(synth.synthesize(rec, glitch_by_cycle={first["cycle"]: 1.0}), rec, 1.8)
+    assert sorted(errors) == sorted(f"cycle {first['cycle']}: do{b} crossed half the supply 2 times" for b in kept)
+
+
 def test_first_read_is_held_to_the_word_on_do_at_its_edge(rec):
     vectors = synth.synthesize(rec)
     first = reads(rec)[0]
