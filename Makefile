@@ -95,7 +95,7 @@ crossings: all
 		echo "$$(basename $$run): $$(grep -h -E '^[a-z_0-9]+ = ' $$run/spec/*/*/run.log | tr '\n' ' ')"; \
 	done | tee build/crossings/figures.txt
 
-# datasheet plot of one read from a macro record, e.g. make plot RAW=build/.../macro.raw CYCLE=32
+# datasheet plot of one read from a macro record, e.g. make plot RAW=build/.../macro.raw CYCLE=33
 plot: setup
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m ikat.plot $(RAW) $(CYCLE) doc/read_tt.png

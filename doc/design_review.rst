@@ -258,6 +258,25 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        not yet built.
      - not yet covered; planned: the two columns' own configurations (DRC, LVS, area) and the offset and macro
        benches on sixteen extracted columns
+   * - R30
+     - The replica wordline in ikat_timing was loaded by an ideal 5 fF capacitor with no reason beside it, so
+       sae's tracking of the wordline over the corners rested on a number.
+     - sae tracking across corners unfounded
+     - The replica row carries a wordline's load: 32 access gates of 0.42/1.5 um lvt, the wordline's wire (the
+       row decoder's 10 fF estimate, until the timing block is drawn) and the wordline driver's 8/3 um. The two
+       cells after it were shortened to keep sae's place, and every device of the timing block has its reason.
+     - ``timing`` at every corner (sae 0.385 to 0.577 ns after the wordline); macro.bitline_mv, macro.access_ns
+       and macro.supply_ua at every corner; the fault tests/faults/timing_long_sae_cells.patch (model_access_ss)
+   * - R31
+     - The CPU table summed to 255 CPU minutes (macro 142, offset 88, model 20), which a 2-core machine runs in
+       about 128 minutes, past CI's 120.
+     - nothing lands on a 2-core machine
+     - The offset bench takes the KLU solver (about a fifth less CPU a sample with the same figures). Looser
+       tolerances and gear integration were tried and not kept, and a search in place of the trimmed ramp was
+       estimated and not built (doc/notes.md, 'CPU time of the benches'). The sum stays above the plan's 200 CPU
+       minutes (README, 'Bench CPU time').
+     - the README's CPU table, timed alone at ss_0C_1v62 and counted with the workspace's ci-runs tool, and the
+       whole CI's time; not met
    * - R32
      - Meeting the offset budget with latch area alone would put about 120 fF of gate on each latch output,
        and every femtofarad there costs about 0.23 uA, so the typical supply current would pass 200 uA.
@@ -276,6 +295,28 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        cells.
      - not yet covered; planned: the bank's pattern at ss_0C_1v62 in CI and its recorded runs at the other
        corners and crossings
+   * - R34
+     - The ripple wave's phase came from a typed table of sae delays (1.210 ns at ss_0C_1v62) while the timing
+       block fired sae at 1.144 ns, so after a timing change the edge could miss sae or the calibration sample
+       and the ripple rows pass without their stress.
+     - ripple rows judged on an easier case
+     - The macro bench times sae at the run's corner on the model bench's timing deck and places the wave on
+       it. A ripple run whose edges reach no sense enable, or no calibration sample where the placement serves
+       both, fails.
+     - macro.sae_delay_ns, macro.ripple_sae_hits and macro.ripple_sample_hits at every corner with 150 and
+       250 mV; pytest tests/test_macro_bench.py (ripple_misses, sae_delay)
+   * - R35
+     - In the first read after calibration do first followed the amplifier's last calibration decision and then
+       the read's data, so at sf_0C_1v62 and fs_85C_1v98 a bit that the read repeated fell to ground and came
+       back. The pattern complemented every bit between reads, so its checker could not see it.
+     - a false 0 on do for a consumer that is not a flip-flop at the next edge
+     - The do latches also open from cal_done rising to the first read, so do takes the last calibration
+       decision when calibration ends and every read moves each bit at most once. The pattern reads words that
+       repeat bits of the read before, and the checker counts a bit that crosses half the supply twice in a read
+       as an error.
+     - macro.errors at every corner and ripple level; pytest tests/test_macro_check.py (glitches on a kept 1 and
+       a kept 0, a glitch counted in its own read only, the first read dropping a kept bit); with the old io the
+       new pattern gave 2 errors at sf_0C_1v62 and at fs_85C_1v98 (doc/notes.md)
    * - R36
      - At the slow corners the search often ends more than a step from the code that the sample's own untrimmed
        trip point and step call for (19 of 60 samples in runs at review kept more than 1.2 steps plus 1 mV, one

@@ -72,8 +72,8 @@ Icarus runs of the controller around the model, and the flow rows from one run o
 on the controller; the logic and flow rows run once, with no corner bearing on them. `doc/datasheet.md` shows
 the read access, the offsets by sample and the bitline differential of this run as plots (`make
 datasheet-plots`), and `doc/model_records.md` the calibration yield over 1,000 offset draws a corner on the model.
-`doc/read_tt.png` shows a read at tt_25C_1v80 (cycle 32, fifteen opposite cells), written by `make plot` from
-the macro record of a `signoff sim` run of the same circuit.
+`doc/read_tt.png` shows a read at tt_25C_1v80 (cycle 33, fifteen opposite cells), written by `make plot` from
+the macro record of a `signoff sim` run of the circuit of 714471c.
 
 ## Use
 
@@ -123,25 +123,24 @@ packages, prints the time after each step and calls `make test`.
 ## Bench CPU time
 
 One run of each bench at ss_0C_1v62 (one ngspice thread, `signoff sim ... -j 1`) times the runs that `signoff run`
-makes, counted with the workspace's ci-runs tool. The macro run (commit ddbb92c) and two offset samples (commit
-fe64358, the same offset circuit) were timed alone, and the model run beside two other runs; hold, half_select,
-flow and column come from earlier runs alone, on blocks that have not changed since.
+makes, counted with the workspace's ci-runs tool. The macro run, two offset samples and the model run were timed
+alone on the circuit of 714471c; hold, half_select, flow and column come from earlier runs alone, on blocks that
+have not changed since. The budgets are the plan's.
 
 | Bench | CPU a run at ss_0C_1v62 | Budget a run | Runs in CI | CPU minutes |
 |---|---|---|---|---|
-| macro | 569 s (5.13 Newton iterations an accepted point) | 600 s | 15 | 142.2 |
-| offset | 42.7 and 43.9 s | 44 s | 120 | 87.8 |
-| hold | 12.7 s | 20 s | 10 (5 of them the hold fault's) | 2.1 |
+| macro | 562 s (5.14 Newton iterations an accepted point, about 6 s of it the timing run that places the ripple) | 540 s | 15 | 140.6 |
+| offset | 36.3 and 37.8 s | 15 s | 120 | 75.6 |
+| hold | 12.7 s | | 10 (5 of them the hold fault's) | 2.1 |
 | half_select | 1.3 s | | 15 | 0.3 |
-| model | 204 s (most of it the short macro read) | | 6 (1 of them the timing fault's) | 20.4 |
+| model | 179 s (most of it the short macro read) | | 6 (1 of them the timing fault's) | 17.9 |
 | logic | about 1 s | | 2 (1 of them the logic fault's) | 0.0 |
 | flow | 126 s (two threads, 101 s of wall time) | | 1 | 2.1 |
 | column (drawn column's configuration) | 2.4 s | | 5 | 0.2 |
-| sum | | | 174 | 255.1 |
+| sum | | | 174 | 238.9 |
 
-The sum is inside the plan's 270 CPU minutes. The whole `.ci/run` of ddbb92c in a clean clone took 40.8 minutes
-on this machine (`nproc` 8), with macro runs of 598 to 799 CPU s and offset samples of 38 to 84 s under CI's
-load. The same run of fe64358 (chgtol 1e-15 in the macro bench) took 35.1 minutes an hour earlier, with macro
-runs of 468 to 616 CPU s. The machine's speed moved by about 30% between the two CI runs, and the same 700 ns macro
-deck took 131 CPU s in one run and 169 s in another. On 2 cores the simulation alone would take about 128 minutes,
-past CI's limit of 120, so a 2-core machine cannot land the whole CI yet.
+The sum is past the plan's 200 CPU minutes, so the whole CI does not fit a 2-core machine: its simulation alone
+would take about 119 minutes there, against CI's limit of 120. The offset bench's KLU solver took its 87.8 CPU minutes to
+75.6, and the table's sum went from 255.1 to 238.9; the attempts that did not reach the plan, with the reasons, are in doc/notes.md
+('CPU time of the benches'). The whole `.ci/run` of dad5c37 in a clean clone took 44.6 minutes on this machine
+(`nproc` 8).

@@ -37,9 +37,9 @@ the bench's source resistors.
 | calibration | 23 clock cycles from the release of rst_n | cal_done rises at a falling edge |
 | first access | the rising edge after cal_done | earlier accesses are ignored |
 
-do is valid from the read access time until the next accepted read. Before the access time it can move. In the
-first read after calibration the output latch still holds the amplifier's last calibration decision, which
-reaches do as soon as the do latch opens and is replaced by the read's data at the access time.
+do is valid from the read access time until the next accepted read, and a read moves each bit of do at most
+once: a bit that repeats the previous read stays still. From reset until calibration ends do is undefined, and
+when cal_done rises do takes the amplifiers' last calibration decisions, with no access.
 
 ## Operation
 
@@ -49,7 +49,7 @@ column of each bit and its data lines are released, while the other three column
 wordline rises for a self-timed pulse. In a read, the cell's high node pulls one bitline of each pair up through
 its access device, the mux leg passes the pair to the bit's data lines, and sae fires the latch. The wordline of
 a read ends once sae has fired. The decision is held in an output latch and passed to do through a latch that
-is open only in accepted reads, a clocked inverter with a clocked keeper in front of the do driver, so the
+is open only in accepted reads and from cal_done rising to the first read, a clocked inverter with a clocked keeper in front of the do driver, so the
 decision reaches do through two stages. That latch closes one delay cell before sae falls, so it has closed
 before the amplifier resets. In a write, the write driver drives the data lines full swing once their precharge has let
 go. The wordline falls first, then wd_en, then sel, and the accessed column's precharge returns with sel, all in
@@ -194,12 +194,13 @@ calibration over 1,000 offset draws a corner, at the untrimmed sigma and step me
 
 Every row of the specification is met, and so are the project's own checks. The margins are smallest at
 ss_0C_1v62, where one sample ends calibration at 6.05 mV and one with 150 mV of ripple at 7.73 mV, against 8 mV.
-On a 2-core machine the whole CI would take about 124 minutes, past its 120-minute limit.
+On a 2-core machine the simulation of the whole CI would take about 119 minutes (238.9 CPU minutes, README),
+which leaves no room under its 120-minute limit.
 
 ![A read at tt_25C_1v80](read_tt.png)
 
 The plot shows a read of row 0 at tt_25C_1v80 while the other fifteen cells of its column hold the opposite
-data (macro bench, a `signoff sim` run of the circuit of commit fe64358 with the column extracted, cycle 32,
+data (macro bench, a `signoff sim` run of the circuit of commit 714471c with the column extracted, cycle 33,
 written by `make plot`).
 The wordline falls once sae has fired; both bitlines then rise together by the amplifier's kickback, after the
 decision.
@@ -208,13 +209,15 @@ decision.
 
 The macro bench (`benches/macro.sp`, run by `ikat/macro_bench.py`) simulates the whole macro on transistors,
 with the controller in d_cosim, the clock and pins driven through source resistors with 100 ps edges, and each
-do loaded by a kit flip-flop and 20 fF. Its pattern of 122 cycles, written by `ikat/pattern.py`, has these
+do loaded by a kit flip-flop and 20 fF. Its pattern of 127 cycles, written by `ikat/pattern.py`, has these
 properties:
 
 - every row is written and read in both polarities through mux setting 0, and every mux setting of row 7
   likewise;
-- consecutive reads expect complementary words, so every do bit must move, and a read whose do does not move
-  is an error;
+- consecutive reads expect different words, and a bit that differs from the previous read must move; most
+  consecutive reads are complementary, while the first read after calibration and the reads around two mixed
+  words (1100 and 0011) repeat some bits of the read before, and every bit is read twice in a row as 1 and as 0;
+- a do bit that crosses half the supply twice or more in one read is an error;
 - every read of a word is followed by another read of it before it is next written, and every written word is
   read once more after the last write of the pattern, so a destructive read is seen;
 - row 0 is read once in each polarity while the other fifteen cells of its columns hold the opposite data, and

@@ -164,9 +164,19 @@ The shorter chain puts sae 0.390 ns after the wordline at tt_25C_1v80 and 0.573 
 column bench at the new shortest interval (0.303 ns, ff_85C_1v98) gives 83 to 156 mV. The CI run of ddbb92c gives
 3.42 ns at ss_0C_1v62.
 
-**do can move before the access time.** In the first read after calibration the amplifiers' output latches still
-hold their last calibration decision, which sits near zero input and passes to do as soon as the do latch opens.
-The read's own data arrives at the access time, and the datasheet states that do can move earlier.
+**do moved twice in the first read after calibration (R35, fixed).** At sf_0C_1v62 and fs_85C_1v98 a read
+that returned a bit that do already held pulled that bit to ground and back (at sf, 1.24 to 2.75 ns after the
+edge). The amplifier's output latch holds its last decision through reset and do_en opens with sae, so do follows
+that decision until the new one lands. After a read it equals do, but the calibration firings change it while do
+is closed, and at sf and fs calibration ended on 0000 (on 1111 at ss and tt, which showed nothing). The pattern
+had complemented every bit between reads, so it could not see this. It now starts with a 1111 read while do holds
+0011 and reads two mixed words in its final section (127 cycles), and the checker counts a bit that crosses half
+the supply twice in a read as an error: with the old io it finds 2 errors at sf and at fs (cycle 32, do0 and do1).
+The do latches now also open from cal_done rising to the first do_en, so do takes the last calibration decision
+before any read and moves once at the end of calibration. The pattern gives 0 errors at sf, fs, ss and tt and
+at 150 mV at sf, ss and fs (`signoff sim` on the circuit of 9a6017d), with 3.40 ns at ss_0C_1v62 and 191.9 uA at
+tt_25C_1v80. A do stage that opens only on a resolved decision would need the latch's inputs brought out of the
+drawn column, and is not built.
 
 ## Offset bench
 
@@ -228,8 +238,8 @@ a time):
 | default chgtol (1e-14) | 79 | 3184 | 17,533 | 0.382 ns, pre0 rising after a calibration firing |
 | chgtol 7e-16 | 199 | 5686 | 27,347 | 0.070 ns, pre0 rising after a calibration firing |
 
-The macro bench uses chgtol = 7e-16. A run at reltol 1.5e-3 moved do by 1.16 ns in cycle 32, which is the
-behaviour of 'do can move before the access time', not the delay line.
+The macro bench uses chgtol = 7e-16. A run at reltol 1.5e-3 moved do by 1.16 ns in cycle 32, the first read after calibration,
+where do then followed the amplifier's calibration decision before the read's own (R35), not the delay line.
 
 **Newton iterations at ss_0C_1v62 (fixed).** A whole macro run at ss_0C_1v62 did not finish in CI (90 minute
 time-out) nor in a scratch run stopped after 112 CPU minutes, at 26.5 iterations a point against 7.7 at
@@ -255,21 +265,60 @@ sample once (runs on the circuit of 0dba74e), so the guard holds with no hit to 
 
 ## CPU time of the benches
 
-**Macro bench (met).** The first full run at tt_25C_1v80 had not finished after 60 CPU minutes. A 1 ns maximum
-step, looser tolerances, bypass and the fixes above brought a run at ss_0C_1v62 to 569 CPU s alone at chgtol
-7e-16, against the 600 s budget. An iteration costs about 6.5 ms at ss_0C_1v62 (12715 equations), because every
-kit MOSFET carries its body-resistor network and terminal resistances as internal nodes.
+**Macro bench.** The first full run at tt_25C_1v80 had not finished after 60 CPU minutes. A 1 ns maximum step,
+looser tolerances, bypass and the fixes above brought a run at ss_0C_1v62 to 569 CPU s alone at chgtol 7e-16. With
+the full-load replica wordline, the timing run before the macro and the 127-cycle pattern it takes 562 CPU s alone
+(`signoff sim` at ss_0C_1v62 on the circuit of 714471c, 5.14 Newton iterations an accepted point), against the
+plan's 540 s. Of a run, about 57 s is set-up, because every kit MOSFET gets its own set of binned models (35 s of
+subcircuit expansion and 29 s of parsing in a run stopped after 2 ns), and of the transient about two thirds is
+device evaluation and a fifth the factoring of 12809 equations, most of them the body-resistor nodes and terminal
+resistances that the kit's models give every MOSFET. The time points (about 220 a cycle) sit on the edges of the
+delay line, the latches and the cells, whose charges need chgtol = 7e-16 (R20).
 
-**Offset bench (met).** A sample first took about 2 minutes. The bench simulates ikat_column_sense with only the
-mux legs, precharge and bitline wire of the other three columns, runs 47 cycles, and drives its controller through
-a one-slice wrapper (ikat_cal_ctrl_xspice_slice). Alone at ss_0C_1v62 a sample took 54 s, 69 s with the doubled
-trim units, and 42.7 and 43.9 s with the delay line that returns in one step, against the 44 s budget.
+**Offset bench.** A sample first took about 2 minutes. The bench simulates ikat_column_sense with only the mux
+legs, precharge and bitline wire of the other three columns, runs 47 cycles, and drives its controller through a
+one-slice wrapper (ikat_cal_ctrl_xspice_slice). Alone at ss_0C_1v62 a sample took 42.7 and 43.9 s, against the
+plan's 15 s. About 10,500 time points a sample fall on the 47 firings (about 170 a firing, most of them in the
+4.5 ns from the rising edge to the latch's decision), at 4.1 Newton iterations a point, with 2596 equations.
+Tried on samples 1 and 2 at tt_25C_1v80 and ss_0C_1v62 (scratch copies of the deck, `signoff sim ... --samples 2`
+on the circuits of b2d8fd9 and 8e98297), against the bench's own figures (untrimmed / residual mV, code):
 
-**Whole CI (met).** Three submissions ran past CI's 120 minutes, and the `.ci/run` of 3a4a0cb, with the pattern
-cut from 181 to 122 cycles, took 71 minutes on 8 cores. The ci-runs tool now puts one CI at about 255 CPU minutes
-against the plan's 270. The clean-clone `.ci/run` of fe64358 took 35.1 minutes on 8 cores and that of ddbb92c
-40.8 minutes on a slower machine (an alone macro run took 695 CPU s in that hour and 569 s later for the same
-iterations), so the budgets are judged on the alone runs.
+| Setting | tt sample 1 | tt sample 2 | ss sample 1 | ss sample 2 | Analysis time | Kept |
+|---|---|---|---|---|---|---|
+| bench (chgtol 1e-15, bypass) | 5.55 / 3.56, 11 | 0.78 / 3.65, 9 | 0.61 / 6.05, 12 | 4.95 / 2.64, 8 | 48 s (tt), 44 s (ss) | |
+| gear integration | 5.15 / 4.02, 11 | | | | 67 s, 15,622 points | no, slower |
+| chgtol 2e-15 | 5.35 / 3.69, 11 | 0.71 / 3.63, 9 | | | 40 s, 16% fewer points | no, 0.36 mV off with KLU (below) |
+| reltol 2e-3 | 6.01 / 3.12, 11 | 0.65 / 3.47, 9 | | | 33 s | no, 0.45 mV off |
+| KLU solver | 5.55 / 3.54, 11 | 0.80 / 3.57, 9 | 0.62 / 6.05, 12 | 4.96 / 2.63, 8 | 34 s (tt), 36 s (ss) | yes |
+| KLU, chgtol 2e-15 | 5.47 / 3.92, 11 | 0.70 / 3.63, 9 | | | 29 s | no, 0.36 mV off |
+| KLU, vntol 1e-4, abstol 1e-9 | 5.54 / 3.58, 11 | 0.91 / 2.38, 9 | | | 28 s | no, 1.27 mV off |
+| KLU, itl4 = 30 | as KLU | as KLU | | | as KLU | no, no Newton failures to save |
+
+With KLU every code is the same and the residuals agree within 0.08 mV, and the factor time halves. Every looser
+tolerance moved a residual by more than 0.3 mV: the latch decides on a few femtocoulombs, so the step control on
+its nodes sets the trip point. The rejected points (about a quarter) are truncation-error rejections. A search in
+place of the trimmed ramp, with the injection altered between stops of the transient, was estimated at 8 to 10
+cycles fewer a run without ripple, about 7 to 15 CPU minutes in CI: the calibration's own 21 cycles stay, the
+search must approach the trip from below as the ramp does to keep the latch's history, and under ripple it must
+track both supply levels. It was not built. Alone at ss_0C_1v62 a sample now takes 36.3 and 37.8 s (circuit of
+714471c, which also carries the full-load replica wordline). That change adds devices to the timing block, which
+is instanced before the amplifier, so every sample draws new mismatch values, and its figures are not compared
+sample for sample.
+
+**Macro and model benches after the repairs.** The macro bench changed with the repairs (the timing run before
+the macro, the 127-cycle pattern) and so did its circuit (R30, R35), so its figures are compared with the CI run of
+dad5c37 rather than matched: at tt_25C_1v80 access 2.23 to 2.228 ns, bitline 120 to 120.1 mV, supply 191.2 to
+198.7 uA; at ss_0C_1v62 access 3.42 to 3.405 ns and bitline 116 to 117.8 mV, 0 errors at both (`signoff sim` on
+the circuit of 714471c). The model bench at ss_0C_1v62 gives 3.325 ns against 3.344 ns, with the transistors at
+3.370 ns (error 1.35%).
+
+**Whole CI (not met).** Three submissions ran past CI's 120 minutes, and the `.ci/run` of 3a4a0cb, with the
+pattern cut from 181 to 122 cycles, took 71 minutes on 8 cores. The clean-clone `.ci/run` of fe64358 took 35.1
+minutes on 8 cores, that of ddbb92c 40.8 minutes and that of dad5c37 44.6 minutes. The ci-runs tool puts one CI at
+238.9 CPU minutes from the runs alone of 714471c (macro 140.6, offset 75.6, model 17.9), against the plan's 200,
+so a 2-core machine needs about 119 minutes of simulation and cannot land the whole CI. Past the offset bench's
+KLU and the search above, the remaining levers are the macro's set-up (about 14 CPU minutes in CI) and its
+time points, which the kit's models and the charge tolerance of R20 set.
 
 ## Model, controller benches and flow
 
