@@ -111,6 +111,24 @@ def access_times(vectors, record, vdd):
     return found
 
 
+def changed_bits(vectors, record, vdd):
+    """Bits that accepted reads must move: those that differ from the read before, the first read against the
+    word that do shows at its edge."""
+    time = _need(vectors, "time")
+    do = [_need(vectors, f"do{b}") for b in range(BITS)]
+    previous = None
+    count = 0
+    for cycle in record["cycles"]:
+        if cycle["kind"] != "R" or "precal" in cycle["tags"]:
+            continue
+        if previous is None:
+            rise = cycle["rise_ns"] * 1e-9
+            previous = sum(int(value_at(time, do[b], rise) > vdd / 2) << b for b in range(BITS))
+        count += bin((cycle["expect"] ^ previous) & ((1 << BITS) - 1)).count("1")
+        previous = cycle["expect"]
+    return count
+
+
 def bitline_differentials(vectors, record, vdd):
     """Differential of each drawn column at sae (50%), signed by the stored bit, for reads with opposite columns."""
     time = _need(vectors, "time")

@@ -144,9 +144,11 @@ def read_run(folder, header, netlist_path, cycles, vdd):
     if errors:
         raise BenchError(f"the short read failed on transistors: {errors[:3]}")
     access = macro_check.access_times(vectors, record, vdd)
-    reads = sum(1 for c in cycles if c.kind == "R")
-    if len(access) != BITS * reads:
-        raise BenchError(f"{len(access)} of {BITS * reads} do edges reached their level")
+    # do takes the amplifiers' last calibration decisions when cal_done rises, so the first read moves only the
+    # bits where that decision and its word differ
+    edges = macro_check.changed_bits(vectors, record, vdd)
+    if len(access) != edges:
+        raise BenchError(f"{len(access)} of {edges} do edges reached their level")
     return cpu, newton, max(access) * 1e9, read_events(vectors, record, vdd)
 
 

@@ -16,7 +16,7 @@ def build():
         access.cycle = k
         cycles.append(access)
 
-    # every read expects the complement of the one before, so that do moves in each of them
+    # every read after the first expects the complement of the one before, so that do moves in each of them
     first, second = WORDS
     sequence = [
         ("W", first, 0), ("R", first), ("W", second, pattern.ALL), ("R", second),

@@ -386,3 +386,40 @@ def test_input_edges_fall_only_in_the_window_edges_or_the_clock_fall():
     # a pin changes its complement on the clock fall only when the coming word differs
     a2 = pattern.waveforms(cycles)["a2"]
     assert len(a2) < 6 * len(cycles)
+
+
+def test_changed_bits_of_the_clean_record(rec, clean):
+    reads = [c for c in rec["cycles"] if c["kind"] == "R" and "precal" not in c["tags"]]
+    previous = pattern.DO_START
+    expected = 0
+    for cycle in reads:
+        expected += bin(cycle["expect"] ^ previous).count("1")
+        previous = cycle["expect"]
+    changed = macro_check.changed_bits(clean, rec, 1.8)
+    assert changed == expected < 4 * len(reads)
+    assert len(macro_check.access_times(clean, rec, 1.8)) == changed
+
+
+def _two_reads(first, second):
+    cycles = [{"kind": "R", "tags": [], "rise_ns": 10.0 + 20.0 * k, "expect": word, "cycle": k}
+              for k, word in enumerate((first, second))]
+    return {"period_ns": 20.0, "cycles": cycles}
+
+
+@pytest.mark.parametrize("held, first, second, expected", [
+    (0b1111, 0b1111, 0b0000, 4),
+    (0b0000, 0b1111, 0b0000, 8),
+    (0b0011, 0b0111, 0b0110, 2),
+])
+def test_first_read_is_counted_against_do_at_its_edge(held, first, second, expected):
+    time = np.linspace(0, 60e-9, 61)
+    vectors = {"time": time}
+    for b in range(4):
+        vectors[f"do{b}"] = np.full_like(time, 1.8 * (held >> b & 1))
+    assert macro_check.changed_bits(vectors, _two_reads(first, second), 1.8) == expected
+
+
+def test_changed_bits_without_do_fails(rec, clean):
+    vectors = {k: v for k, v in clean.items() if k != "do2"}
+    with pytest.raises(macro_check.CheckError):
+        macro_check.changed_bits(vectors, rec, 1.8)

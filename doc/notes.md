@@ -333,6 +333,13 @@ ss_0C_1v62 from 3.344 to only 3.497 ns with the two-cell chain (`make model-faul
 planted fault is now the sae chain's cells at the wordline chain's 1 um length, which gives 3.618 ns (transistors
 3.629 ns), and model_access_ss catches it.
 
+**Short read after the do change (fixed).** The clean-clone CI of 379980f failed model_agreement at fs_85C_1v98
+and sf_0C_1v62 with 12 of 16 do edges: do now takes the last calibration decisions (0000 there) when cal_done
+rises, and the short read's first word is 0000, so that read moved no bit. The bench now expects an edge on each
+bit that differs from the read before, the first read counted against the word do shows at its edge, as the
+pattern's checker does. At fs_85C_1v98 the model then agrees within 1.33% (`signoff sim` on the circuit of
+the fix).
+
 **Flow bench set-up.** The stock flow's scripts run python3 from the path and need yaml, so the flow bench takes
 the project's environment off the path and clears MAKEFLAGS. The platform's KLayout DRC deck asks for four
 threads, and the bench runs a copy of it on one. The kit has no falling-edge flip-flop with a set input, so the
