@@ -27,7 +27,7 @@ do[3:0] <-- do latches (ikat_io) <----+          + ikat_write_driver
 
 ## Results
 
-The figures come from one `.ci/run` in a clean clone of commit ddbb92c with an empty HOME (`signoff run` of
+The figures come from one `.ci/run` in a clean clone of commit 2607421 with an empty HOME (`signoff run` of
 both configurations, eight runs at a time on 8 cores), which ended in `SIGNOFF PASS` for the drawn column and for
 the macro, with every planted fault caught. The four drawn columns of every macro, offset and hold run are the
 extraction of `layout/ikat_column_sense.tcl` (capacitance only); the other twelve columns, the timing block,
@@ -40,20 +40,20 @@ project's own that are not met are listed in `signoff/pending`.
 | pattern, errors (0) | 0 | 0 | 0 | 0 | 0 | met |
 | ripple_pattern at 150 mV, errors (0) | 0 | 0 | 0 | 0 | 0 | met |
 | ripple_pattern at 250 mV, errors (stretch) | 0 | 0 | 0 | 0 | 0 | met |
-| read_access, ns (at most 5) | 2.23 | 3.42 | 1.77 | 2.08 | 3.00 | met |
-| read_access_stretch, ns (at most 3.5) | 2.23 | 3.42 | 1.77 | 2.08 | 3.00 | met |
-| read access at 150 / 250 mV, ns (reported) | 2.43 / 2.58 | 3.86 / 4.24 | 1.84 / 1.91 | 2.20 / 2.29 | 3.44 / 3.78 | reported |
-| bitline_differential, mV (at least 60) | 120 | 116 | 116 | 94 | 130 | met |
-| supply_current, uA (at most 200) | 191.2 | | | | | met |
-| sense_offset, mV (at most 8, 12 samples) | 5.58 | 6.05 | 3.90 | 4.88 | 5.02 | met |
-| sense_offset_untrimmed, mV (reported) | 19.8 | 13.8 | 21.6 | 29.3 | 18.3 | reported |
-| ripple_offset at 150 mV, mV (at most 8, 6 samples) | 2.67 | 7.73 | 2.73 | 3.68 | 6.75 | met |
-| ripple_offset at 250 mV, mV (stretch) | 2.87 | 7.29 | 2.80 | 6.19 | 6.65 | met |
-| hold, V (at most 0.3, 85 C) | 0.0103 | 0.0086 | 0.0136 | 0.0169 | 0.0064 | met |
+| read_access, ns (at most 5) | 2.23 | 3.40 | 1.77 | 2.09 | 3.00 | met |
+| read_access_stretch, ns (at most 3.5) | 2.23 | 3.40 | 1.77 | 2.09 | 3.00 | met |
+| read access at 150 / 250 mV, ns (reported) | 2.43 / 2.60 | 3.85 / 4.28 | 1.85 / 1.92 | 2.21 / 2.32 | 3.45 / 3.81 | reported |
+| bitline_differential, mV (at least 60) | 120 | 118 | 115 | 98 | 125 | met |
+| supply_current, uA (at most 200) | 198.7 | | | | | met |
+| sense_offset, mV (at most 8, 12 samples) | 4.86 | 5.59 | 4.94 | 4.96 | 6.05 | met |
+| sense_offset_untrimmed, mV (reported) | 19.4 | 14.0 | 25.8 | 29.6 | 17.8 | reported |
+| ripple_offset at 150 mV, mV (at most 8, 6 samples) | 3.51 | 7.68 | 6.94 | 5.51 | 7.29 | met |
+| ripple_offset at 250 mV, mV (stretch) | 7.09 | 7.26 | 5.47 | 7.04 | 7.26 | met |
+| hold, V (at most 0.3, 85 C) | 0.0103 | 0.0086 | 0.0137 | 0.0169 | 0.0064 | met |
 | half_select_hold, upsets (0, the project's own, 0/150/250 mV) | 0 | 0 | 0 | 0 | 0 | met |
 | column_bitline_differential, mV (at least 60, drawn column alone) | 124 | 83 | 156 | 121 | 114 | met |
-| model_agreement, % (at most 15) | 0.3 | 0.3 | 1.1 | 0.9 | 1.6 | met |
-| model_access_ss, ns (at most 3.5, the project's own, model) | | 3.344 | | | | met |
+| model_agreement, % (at most 15) | 0.4 | 1.3 | 0.9 | 1.3 | 1.3 | met |
+| model_access_ss, ns (at most 3.5, the project's own, model) | | 3.325 | | | | met |
 | logic_bench, failures (0) | 0 | | | | | met |
 | logic_reset, unknown outputs (0) | 0 | | | | | met |
 | flow_violations (0) | 0 | | | | | met |
@@ -61,11 +61,12 @@ project's own that are not met are listed in `signoff/pending`.
 | flow_hold_slack, ns (at least 0, slow and fast Liberty) | 0.19 | | | | | met |
 
 The offset figures are the worst of their samples. The macro's timing gaps are positive at every corner and
-ripple level: the wordline falls 0.41 to 1.11 ns before the accessed column's precharge returns
-(wl_pre_gap_ns), wd_en falls 0.19 to 0.48 ns before sel (wd_sel_gap_ns), and the last predecode line settles
-1.34 to 1.85 ns before dec_en. Under ripple the supply edge reached sae and a calibration sample at every corner
-and level, and a write's flip everywhere except at fs_85C_1v98 and at ss_0C_1v62 with 250 mV. Each macro run
-took 4.8 to 5.2 Newton iterations an accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
+ripple level: the wordline falls 0.40 to 1.15 ns before the accessed column's precharge returns
+(wl_pre_gap_ns), wd_en falls 0.19 to 0.47 ns before sel (wd_sel_gap_ns), and the last predecode line settles
+1.35 to 1.84 ns before dec_en. Under ripple the supply edge reached sae once and a calibration sample once at
+every corner and level, placed on the sae that each run measures first (sae_delay_ns, 0.64 to 1.14 ns), and a
+write's flip everywhere except at fs_85C_1v98 with 150 mV. Each macro run took 4.8 to 5.2 Newton iterations an
+accepted point. The drawn column covers 3008 um2 (ikat_column_sense.area_um2), with 397 fF of
 wiring; `doc/column_layout.png` shows it. The model rows come from the model bench (block runs, the real-number
 model in Icarus, and a short read of the whole macro on transistors at the same corner), the logic rows from
 Icarus runs of the controller around the model, and the flow rows from one run of the kit's stock OpenROAD flow
@@ -142,5 +143,5 @@ have not changed since. The budgets are the plan's.
 The sum is past the plan's 200 CPU minutes, so the whole CI does not fit a 2-core machine: its simulation alone
 would take about 119 minutes there, against CI's limit of 120. The offset bench's KLU solver took its 87.8 CPU minutes to
 75.6, and the table's sum went from 255.1 to 238.9; the attempts that did not reach the plan, with the reasons, are in doc/notes.md
-('CPU time of the benches'). The whole `.ci/run` of dad5c37 in a clean clone took 44.6 minutes on this machine
-(`nproc` 8).
+('CPU time of the benches'). The whole `.ci/run` of 2607421 in a clean clone took 41.8 minutes on this machine
+(`nproc` 8), with macro runs of 700 to 916 CPU s and model runs of 216 to 249 CPU s under CI's load.

@@ -32,7 +32,7 @@ the bench's source resistors.
 | clock | 50 MHz | accesses start at the rising edge |
 | setup of a, di and we | 2 ns | the input latches are transparent while clk is low |
 | hold of a, di and we | 0.3 ns | the input latches close on the earliest clock in the macro |
-| read access, clk to do within 10% of its rail | 3.42 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
+| read access, clk to do within 10% of its rail | 3.40 ns at most | ss_0C_1v62, extracted column (limit 5 ns) |
 | do held | until the next accepted read | |
 | calibration | 23 clock cycles from the release of rst_n | cal_done rises at a falling edge |
 | first access | the rising edge after cal_done | earlier accesses are ignored |
@@ -107,15 +107,15 @@ a calibration firing follows from its untrimmed offset and trim step, and a read
 with the sign of the residual set by the stored bit. The model bench (`python3 -m ikat.model_bench`) measures
 the figures at one corner from block runs on the same netlists as the macro (the timing block with the decoder,
 the drawn column with its output path, and a trip-point run of one amplifier at three codes), runs the model in
-Icarus, and reads the same short sequence on the whole macro in ngspice. In the clean-clone CI run of ddbb92c:
+Icarus, and reads the same short sequence on the whole macro in ngspice. In the clean-clone CI run of 2607421:
 
 | Corner | t_sae (ns) | t_wl (ns) | slope (mV/ns) | tau (ns) | t_out (ns) | step (mV) | model access (ns) | transistors (ns) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 0.803 | 0.435 | 300 | 0.213 | 0.705 | 5.17 | 2.224 | 2.216 | 0.3% |
-| ss_0C_1v62 | 1.144 | 0.618 | 203 | 0.299 | 1.125 | 2.91 | 3.344 | 3.353 | 0.3% |
-| ff_85C_1v98 | 0.643 | 0.347 | 374 | 0.202 | 0.508 | 8.18 | 1.784 | 1.764 | 1.1% |
-| fs_85C_1v98 | 0.744 | 0.400 | 286 | 0.224 | 0.591 | 8.99 | 2.046 | 2.065 | 0.9% |
-| sf_0C_1v62 | 0.992 | 0.542 | 273 | 0.311 | 0.908 | 2.52 | 2.979 | 2.933 | 1.6% |
+| tt_25C_1v80 | 0.799 | 0.436 | 299 | 0.213 | 0.697 | 5.16 | 2.215 | 2.225 | 0.4% |
+| ss_0C_1v62 | 1.143 | 0.618 | 203 | 0.299 | 1.105 | 2.91 | 3.325 | 3.370 | 1.3% |
+| ff_85C_1v98 | 0.641 | 0.347 | 372 | 0.202 | 0.500 | 8.17 | 1.776 | 1.760 | 0.9% |
+| fs_85C_1v98 | 0.747 | 0.400 | 288 | 0.224 | 0.590 | 9.02 | 2.047 | 2.075 | 1.3% |
+| sf_0C_1v62 | 0.979 | 0.542 | 271 | 0.311 | 0.909 | 2.56 | 2.967 | 2.929 | 1.3% |
 
 The drawn latch resolves in nearly the same time for any dV between 80 and 260 mV, so tau is taken as the growth
 time of its output differential and swing (2.3 to 4.0 V) is an effective value that reproduces the resolve time
@@ -153,7 +153,7 @@ extraction (capacitance only); the twelve other columns stay schematics with est
 
 ## Results
 
-The figures come from the clean-clone CI run of commit ddbb92c (`signoff run signoff/ikat.toml`), which ended
+The figures come from the clean-clone CI run of commit 2607421 (`signoff run signoff/ikat.toml`), which ended
 in SIGNOFF PASS. In every macro, offset
 and hold run the four drawn columns are their extraction (capacitance only) and the other blocks are schematics
 with estimated wire loads. The model figures come from the model bench in the same run, and the controller's
@@ -162,19 +162,19 @@ from its Icarus benches and its flow.
 | Figure (limit) | tt_25C_1v80 | ss_0C_1v62 | ff_85C_1v98 | fs_85C_1v98 | sf_0C_1v62 | From |
 |---|---|---|---|---|---|---|
 | pattern errors (0), also at 150 and 250 mV of ripple | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
-| read access, ns (5, stretch 3.5) | 2.23 | 3.42 | 1.77 | 2.08 | 3.00 | macro, extracted column |
-| read access at 150 / 250 mV of ripple, ns | 2.43 / 2.58 | 3.86 / 4.24 | 1.84 / 1.91 | 2.20 / 2.29 | 3.44 / 3.78 | macro, extracted column |
-| bitline differential at sae, mV (at least 60) | 120 | 116 | 116 | 94 | 130 | macro, extracted column |
+| read access, ns (5, stretch 3.5) | 2.23 | 3.40 | 1.77 | 2.09 | 3.00 | macro, extracted column |
+| read access at 150 / 250 mV of ripple, ns | 2.43 / 2.60 | 3.85 / 4.28 | 1.85 / 1.92 | 2.21 / 2.32 | 3.45 / 3.81 | macro, extracted column |
+| bitline differential at sae, mV (at least 60) | 120 | 118 | 115 | 98 | 125 | macro, extracted column |
 | bitline differential of the drawn column alone, mV (at least 60) | 124 | 83 | 156 | 121 | 114 | column bench, extracted |
-| supply current, uA (200) | 191.2 | | | | | macro, extracted column |
-| offset after calibration, worst of 12 samples, mV (8) | 5.58 | 6.05 | 3.90 | 4.88 | 5.02 | offset bench, extracted column |
-| offset before calibration, worst of 12 samples, mV | 19.8 | 13.8 | 21.6 | 29.3 | 18.3 | offset bench, extracted column |
-| offset at 150 mV of ripple, worst of 6, mV (8) | 2.67 | 7.73 | 2.73 | 3.68 | 6.75 | offset bench, extracted column |
-| offset at 250 mV of ripple, worst of 6, mV (stretch 8) | 2.87 | 7.29 | 2.80 | 6.19 | 6.65 | offset bench, extracted column |
+| supply current, uA (200) | 198.7 | | | | | macro, extracted column |
+| offset after calibration, worst of 12 samples, mV (8) | 4.86 | 5.59 | 4.94 | 4.96 | 6.05 | offset bench, extracted column |
+| offset before calibration, worst of 12 samples, mV | 19.4 | 14.0 | 25.8 | 29.6 | 17.8 | offset bench, extracted column |
+| offset at 150 mV of ripple, worst of 6, mV (8) | 3.51 | 7.68 | 6.94 | 5.51 | 7.29 | offset bench, extracted column |
+| offset at 250 mV of ripple, worst of 6, mV (stretch 8) | 7.09 | 7.26 | 5.47 | 7.04 | 7.26 | offset bench, extracted column |
 | stored-low node after 50 us at 85 C, V (0.3) | 0.010 | 0.009 | 0.014 | 0.017 | 0.006 | hold bench, extracted column |
 | half-selected cell upsets at 0, 150 and 250 mV (0) | 0 | 0 | 0 | 0 | 0 | half-select bench, schematic |
-| model read access, ns (3.5 at ss_0C_1v62) | 2.224 | 3.344 | 1.784 | 2.046 | 2.979 | model |
-| model against transistors, % (15) | 0.3 | 0.3 | 1.1 | 0.9 | 1.6 | model bench |
+| model read access, ns (3.5 at ss_0C_1v62) | 2.215 | 3.325 | 1.776 | 2.047 | 2.967 | model |
+| model against transistors, % (15) | 0.4 | 1.3 | 0.9 | 1.3 | 1.3 | model bench |
 
 The controller's bench reports no failure and its reset test no unknown output, and the routed controller has
 no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column covers 3008 um2.
@@ -185,15 +185,16 @@ no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column
 
 ![Bitline differential at sae](bitline_corners.png)
 
-The three plots are drawn from the values of the CI run of ddbb92c by `make datasheet-plots`. Every mismatch
-sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 29 mV. On the model,
-calibration over 1,000 offset draws a corner, at the untrimmed sigma and step measured in that run, keeps 99.1 to
-100% of the draws within 8 mV (doc/model_records.md).
+The three plots are drawn from the values of the CI run of 2607421 by `make datasheet-plots`. Every mismatch
+sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 30 mV. On the model,
+calibration over 1,000 offset draws a corner, at the untrimmed sigma and step measured in the CI run of ddbb92c,
+keeps 99.1 to 100% of the draws within 8 mV (doc/model_records.md).
 
 ### Not yet met
 
-Every row of the specification is met, and so are the project's own checks. The margins are smallest at
-ss_0C_1v62, where one sample ends calibration at 6.05 mV and one with 150 mV of ripple at 7.73 mV, against 8 mV.
+Every row of the specification is met, and so are the project's own rows. The margins are smallest at
+ss_0C_1v62 and sf_0C_1v62, where one sample ends calibration at 6.05 mV (sf) and one with 150 mV of ripple at
+7.68 mV (ss), against 8 mV. The supply current at tt_25C_1v80 is 198.7 uA against 200 uA.
 On a 2-core machine the simulation of the whole CI would take about 119 minutes (238.9 CPU minutes, README),
 which leaves no room under its 120-minute limit.
 

@@ -314,7 +314,8 @@ the circuit of 714471c). The model bench at ss_0C_1v62 gives 3.325 ns against 3.
 
 **Whole CI (not met).** Three submissions ran past CI's 120 minutes, and the `.ci/run` of 3a4a0cb, with the
 pattern cut from 181 to 122 cycles, took 71 minutes on 8 cores. The clean-clone `.ci/run` of fe64358 took 35.1
-minutes on 8 cores, that of ddbb92c 40.8 minutes and that of dad5c37 44.6 minutes. The ci-runs tool puts one CI at
+minutes on 8 cores, that of ddbb92c 40.8 minutes, that of dad5c37 44.6 minutes and that of 2607421 41.8
+minutes. The ci-runs tool puts one CI at
 238.9 CPU minutes from the runs alone of 714471c (macro 140.6, offset 75.6, model 17.9), against the plan's 200,
 so a 2-core machine needs about 119 minutes of simulation and cannot land the whole CI. Past the offset bench's
 KLU and the search above, the remaining levers are the macro's set-up (about 14 CPU minutes in CI) and its
@@ -338,7 +339,7 @@ and sf_0C_1v62 with 12 of 16 do edges: do now takes the last calibration decisio
 rises, and the short read's first word is 0000, so that read moved no bit. The bench now expects an edge on each
 bit that differs from the read before, the first read counted against the word do shows at its edge, as the
 pattern's checker does. At fs_85C_1v98 the model then agrees within 1.33% (`signoff sim` on the circuit of
-the fix).
+2607421), and the clean-clone CI of 2607421 passed.
 
 **Flow bench set-up.** The stock flow's scripts run python3 from the path and need yaml, so the flow bench takes
 the project's environment off the path and clears MAKEFLAGS. The platform's KLayout DRC deck asks for four
