@@ -147,7 +147,7 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
      - a planted fault with no row to catch it
      - A row of the project's own on the model's read access at ss_0C_1v62 alone.
      - model.access_ns at ss_0C_1v62 (row model_access_ss, 3.5 ns); the [[fault]]
-       tests/faults/timing_long_sae_cells.patch, which moves it from 3.344 to 3.618 ns (``make model-fault``)
+       tests/faults/timing_long_sae_cells.patch, which moves it from 3.326 to 3.630 ns (``make model-fault``)
    * - S1
      - The stated setup and hold window was never exercised (second reading of the plan, case 1). Inputs may
        change 0.3 ns after the edge, and a bench that holds them all cycle passes with any setup or hold.

@@ -331,8 +331,9 @@ supply, and swing is set so that the equation gives the measured resolve time at
 
 **Planted timing fault too small (fixed).** One delay cell too many in the sae chain moved the model's access at
 ss_0C_1v62 from 3.344 to only 3.497 ns with the two-cell chain (`make model-fault`), under the 3.5 ns row. The
-planted fault is now the sae chain's cells at the wordline chain's 1 um length, which gives 3.618 ns (transistors
-3.629 ns), and model_access_ss catches it.
+planted fault is now the sae chain's cells at the wordline chain's 1 um length, which gave 3.618 ns (transistors
+3.629 ns), and model_access_ss catches it. With the full-load replica wordline (R30) the fault gives 3.630 ns
+against 3.326 ns (`signoff sim` on the circuit of 2d3925d), and the CI of 2607421 caught it.
 
 **Short read after the do change (fixed).** The clean-clone CI of 379980f failed model_agreement at fs_85C_1v98
 and sf_0C_1v62 with 12 of 16 do edges: do now takes the last calibration decisions (0000 there) when cal_done
