@@ -84,7 +84,7 @@ corners and samples, and judges each figure against the specification's limits. 
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in
 `signoff/pending`.
 
-Run the macro bench at the typical corner (about 13 CPU minutes):
+Run the macro bench at the typical corner (about 11 CPU minutes):
 
     make macro
 
