@@ -68,7 +68,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
    * - R7
      - A plain binary search leaves a one-sided residual of up to a whole trim step.
      - breaks sense_offset on unlucky samples
-     - A half unit on the fixed output, switched in by cal alone, centres the residual within half a step.
+     - A half unit on the fixed output, switched in by cal alone. It does not centre the residual: a read trips
+       above a calibration firing at the same code by more than the half unit (doc/datasheet.md, Sense
+       amplifier trim), so the residual lies on one side of zero.
      - offset.offset_mv and offset.untrimmed_mv with offset.step_mv at every corner and sample
    * - R8
      - The larger input pair adds gate load to each data line, so the sensed node is about 45 fF.
@@ -336,3 +338,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        a recorded run of 30 samples at ss_0C_1v62 and sf_0C_1v62 under 150 and 250 mV outside CI. Planned with
        the column tile and its trim, not yet built.
      - not yet covered; ripple_offset and ripple_offset_250mv in CI (six samples a level) today
+   * - R38
+     - The bitline differential rows named no background; other reads of the drawn column got 35.5 mV at
+       fs_85C_1v98 (runs at review).
+     - margin of every read overstated
+     - The rows name it: the column's other fifteen cells hold opposite data.
+     - macro.bitline_mv

@@ -43,7 +43,7 @@ project's own that are not met are listed in `signoff/pending`.
 | read_access, ns (at most 5) | 2.23 | 3.40 | 1.77 | 2.09 | 3.00 | met |
 | read_access_stretch, ns (at most 3.5) | 2.23 | 3.40 | 1.77 | 2.09 | 3.00 | met |
 | read access at 150 / 250 mV, ns (reported) | 2.43 / 2.60 | 3.85 / 4.28 | 1.85 / 1.92 | 2.21 / 2.32 | 3.45 / 3.81 | reported |
-| bitline_differential, mV (at least 60) | 120 | 118 | 115 | 98 | 125 | met |
+| bitline_differential, mV (at least 60, with the other fifteen cells of the column holding opposite data) | 120 | 118 | 115 | 98 | 125 | met |
 | supply_current, uA (at most 200) | 198.7 | | | | | met |
 | sense_offset, mV (at most 8, 12 samples) | 4.86 | 5.59 | 4.94 | 4.96 | 6.05 | met |
 | sense_offset_untrimmed, mV (reported) | 19.4 | 14.0 | 25.8 | 29.6 | 17.8 | reported |

@@ -70,8 +70,12 @@ The trim bank holds switched MOS capacitors of 1, 2, 4 and 8 units on the latch 
 unit is a 0.84/0.15 um pfet varactor, about 0.8 fF between its states. The other output carries 7.5 units of
 the same devices, and half a unit more while cal is high. More capacitance on
 the trimmed output moves the decision toward 0, so the search keeps a trial bit while the latch still reads 1
-with both inputs at ground. The half unit that is removed when cal falls centres the residual of the binary
-search within half a step.
+with both inputs at ground. The half unit does not centre the residual. Although each firing runs the read's
+sequence, cal holds sel0 on and releases pre0 without the sel window, and with the half unit this makes a read
+trip above a calibration firing at the same code by more than the half unit: by 0.8 to 1.2 units, 4.6 to 7.7 mV
+at code 8, in runs at review on the four extracted columns with ikat_timing and no mismatch (tt_25C_1v80; tt, ss,
+ff and fs at 85 C and 1.98 V; ff at 0 C and 1.98 V). A search that nulls the calibration firing therefore leaves
+the residual of a read on one side of zero, by up to about one step.
 
 ## Calibration controller
 
@@ -164,7 +168,7 @@ from its Icarus benches and its flow.
 | pattern errors (0), also at 150 and 250 mV of ripple | 0 | 0 | 0 | 0 | 0 | macro, extracted column |
 | read access, ns (5, stretch 3.5) | 2.23 | 3.40 | 1.77 | 2.09 | 3.00 | macro, extracted column |
 | read access at 150 / 250 mV of ripple, ns | 2.43 / 2.60 | 3.85 / 4.28 | 1.85 / 1.92 | 2.21 / 2.32 | 3.45 / 3.81 | macro, extracted column |
-| bitline differential at sae, mV (at least 60) | 120 | 118 | 115 | 98 | 125 | macro, extracted column |
+| bitline differential at sae, with the other fifteen cells of the column holding opposite data, mV (at least 60) | 120 | 118 | 115 | 98 | 125 | macro, extracted column |
 | bitline differential of the drawn column alone, mV (at least 60) | 124 | 83 | 156 | 121 | 114 | column bench, extracted |
 | supply current, uA (200) | 198.7 | | | | | macro, extracted column |
 | offset after calibration, worst of 12 samples, mV (8) | 4.86 | 5.59 | 4.94 | 4.96 | 6.05 | offset bench, extracted column |
@@ -183,7 +187,7 @@ no violation, 3.49 ns of setup slack and 0.19 ns of hold slack. The drawn column
 
 ![Offset before and after calibration](offset_samples.png)
 
-![Bitline differential at sae](bitline_corners.png)
+![Bitline differential at sae, with the other fifteen cells of the column holding opposite data](bitline_corners.png)
 
 The three plots are drawn from the values of the CI run of 2607421 by `make datasheet-plots`. Every mismatch
 sample at every corner ends within 8 mV after calibration, from untrimmed offsets of up to 30 mV. On the model,

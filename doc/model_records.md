@@ -29,7 +29,11 @@ there. At tt_25C_1v80 and fs_85C_1v98 the misses are draws beyond the range too 
 mean step includes one near-zero or negative figure at ss_0C_1v62 and sf_0C_1v62, where the bench's ramp could
 not resolve it. The twelve transistor samples of each corner in CI all met 8 mV (doc/datasheet.md, Results), so
 these misses lie beyond what CI's samples reach. The model's residual ignores ripple, kickback and the spread of
-the step between samples, so the figures are an estimate of the yield, not a bound.
+the step between samples, so the figures are an estimate of the yield, not a bound. The model also adds half a
+step to every firing while cal is high (offset_mv in model/ikat_macro_model.sv), which centres its residual within
+half a step. The transistors do not: a read trips above a calibration firing at the same code by more than the
+half unit (doc/datasheet.md, Sense amplifier trim), so their residual lies on one side of zero, up to about one
+step.
 
 ## Long random pattern
 
