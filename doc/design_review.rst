@@ -277,8 +277,9 @@ that covers it. A run is named by its bench and figure, as printed by ``signoff 
        tolerances and gear integration were tried and not kept, and a search in place of the trimmed ramp was
        estimated and not built (doc/notes.md, 'CPU time of the benches'). The sum stays above the plan's 200 CPU
        minutes (README, 'Bench CPU time').
-     - the README's CPU table, timed alone at ss_0C_1v62 and counted with the workspace's ci-runs tool (238.9
-       CPU minutes on the circuit of 714471c), and the whole CI's time (41.8 minutes on 8 cores for 2607421); not
+     - the README's CPU table, timed alone at ss_0C_1v62 and counted with the workspace's ci-runs tool (424.2
+       CPU minutes for 6449801, 238.9 for 714471c on a faster day), and the whole CI's time (65.0 minutes on 8
+       cores for 6449801); not
        met, listed in signoff/pending
    * - R32
      - Meeting the offset budget with latch area alone would put about 120 fF of gate on each latch output,

@@ -123,25 +123,27 @@ packages, prints the time after each step and calls `make test`.
 
 ## Bench CPU time
 
-One run of each bench at ss_0C_1v62 (one ngspice thread, `signoff sim ... -j 1`) times the runs that `signoff run`
-makes, counted with the workspace's ci-runs tool. The macro run, two offset samples and the model run were timed
-alone on the circuit of 714471c; hold, half_select, flow and column come from earlier runs alone, on blocks that
-have not changed since. The budgets are the plan's.
+One run of each bench at ss_0C_1v62 (one ngspice thread, `signoff sim ... -j 1`, timed with `/usr/bin/time`)
+times the runs that `signoff run` makes, counted with the workspace's ci-runs tool. Every bench was timed alone on
+the circuit of 6449801. The budgets are the plan's.
 
 | Bench | CPU a run at ss_0C_1v62 | Budget a run | Runs in CI | CPU minutes |
 |---|---|---|---|---|
-| macro | 562 s (5.14 Newton iterations an accepted point, about 6 s of it the timing run that places the ripple) | 540 s | 15 | 140.6 |
-| offset | 36.3 and 37.8 s | 15 s | 120 | 75.6 |
-| hold | 12.7 s | | 10 (5 of them the hold fault's) | 2.1 |
-| half_select | 1.3 s | | 15 | 0.3 |
-| model | 179 s (most of it the short macro read) | | 6 (1 of them the timing fault's) | 17.9 |
-| logic | about 1 s | | 2 (1 of them the logic fault's) | 0.0 |
-| flow | 126 s (two threads, 101 s of wall time) | | 1 | 2.1 |
-| column (drawn column's configuration) | 2.4 s | | 5 | 0.2 |
-| sum | | | 174 | 238.9 |
+| macro | 1083 s (5.14 Newton iterations an accepted point, about 17 s of it the timing run that places the ripple) | 540 s | 15 | 270.8 |
+| offset | 57.0 s (two samples in 114.0 s) | 15 s | 120 | 114.0 |
+| hold | 17.4 s | | 10 (5 of them the hold fault's) | 2.9 |
+| half_select | 1.75 s | | 15 | 0.4 |
+| model | 337 s (most of it the short macro read) | | 6 (1 of them the timing fault's) | 33.7 |
+| logic | 1.8 s | | 2 (1 of them the logic fault's) | 0.1 |
+| flow | 124 s (two threads, 111 s of wall time) | | 1 | 2.1 |
+| column (drawn column's configuration) | 3.7 s | | 5 | 0.3 |
+| sum | | | 174 | 424.2 |
 
 The sum is past the plan's 200 CPU minutes, so the whole CI does not fit a 2-core machine: its simulation alone
-would take about 119 minutes there, against CI's limit of 120. The offset bench's KLU solver took its 87.8 CPU minutes to
-75.6, and the table's sum went from 255.1 to 238.9; the attempts that did not reach the plan, with the reasons, are in doc/notes.md
-('CPU time of the benches'). The whole `.ci/run` of 2607421 in a clean clone took 41.8 minutes on this machine
-(`nproc` 8), with macro runs of 700 to 916 CPU s and model runs of 216 to 249 CPU s under CI's load.
+would take about 212 minutes there, against CI's limit of 120. The same circuit and benches took 238.9 CPU minutes
+when timed alone on this machine on an earlier day (macro 562 s, offset 37.8 s, model 179 s, hold 12.7 s, circuit of
+714471c), with the same 5.14 Newton iterations an accepted point in the macro run; the flow, which runs no ngspice,
+took 126 s then and 124 s now, while the ngspice runs took 1.4 to 1.9 times as long. The offset bench's KLU solver
+took its share from 87.8 CPU minutes to 75.6 in the earlier timing; the attempts that did not reach the plan, with
+the reasons, are in doc/notes.md ('CPU time of the benches'). The whole `.ci/run` of 6449801 in a clean clone took
+65.0 minutes on this machine (`nproc` 8, 453 CPU minutes of user time), and that of 2607421 41.8 minutes.

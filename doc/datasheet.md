@@ -199,8 +199,9 @@ keeps 99.1 to 100% of the draws within 8 mV (doc/model_records.md).
 Every row of the specification is met, and so are the project's own rows. The margins are smallest at
 ss_0C_1v62 and sf_0C_1v62, where one sample ends calibration at 6.05 mV (sf) and one with 150 mV of ripple at
 7.68 mV (ss), against 8 mV. The supply current at tt_25C_1v80 is 198.7 uA against 200 uA.
-On a 2-core machine the simulation of the whole CI would take about 119 minutes (238.9 CPU minutes, README),
-which leaves no room under its 120-minute limit.
+On a 2-core machine the simulation of the whole CI would take about 212 minutes (424.2 CPU minutes timed for
+6449801, README), past its 120-minute limit; timed for 714471c on a day when this machine ran ngspice faster it was
+238.9 CPU minutes, about 119 minutes on 2 cores.
 
 ![A read at tt_25C_1v80](read_tt.png)
 

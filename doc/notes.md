@@ -314,10 +314,12 @@ the circuit of 714471c). The model bench at ss_0C_1v62 gives 3.325 ns against 3.
 
 **Whole CI (not met).** Three submissions ran past CI's 120 minutes, and the `.ci/run` of 3a4a0cb, with the
 pattern cut from 181 to 122 cycles, took 71 minutes on 8 cores. The clean-clone `.ci/run` of fe64358 took 35.1
-minutes on 8 cores, that of ddbb92c 40.8 minutes, that of dad5c37 44.6 minutes and that of 2607421 41.8
-minutes. The ci-runs tool puts one CI at
-238.9 CPU minutes from the runs alone of 714471c (macro 140.6, offset 75.6, model 17.9), against the plan's 200,
-so a 2-core machine needs about 119 minutes of simulation and cannot land the whole CI. Past the offset bench's
+minutes on 8 cores, that of ddbb92c 40.8 minutes, that of dad5c37 44.6 minutes, that of 2607421 41.8
+minutes and that of 6449801 65.0 minutes. The ci-runs tool put one CI at 238.9 CPU minutes from the runs alone
+of 714471c (macro 140.6, offset 75.6, model 17.9), and at 424.2 CPU minutes from the runs alone of 6449801 (macro
+270.8, offset 114.0, model 33.7), the same circuit and benches on a day when this machine ran ngspice 1.4 to 1.9
+times slower (same 5.14 Newton iterations an accepted point in the macro run; README, Bench CPU time). Either is
+past the plan's 200, so a 2-core machine (about 119 or 212 minutes of simulation) cannot land the whole CI. Past the offset bench's
 KLU and the search above, the remaining levers are the macro's set-up (about 14 CPU minutes in CI) and its
 time points, which the kit's models and the charge tolerance of R20 set.
 
